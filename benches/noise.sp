@@ -3,6 +3,7 @@ noise : input-referred current noise of the TIA with the photodiode
 .csparam vsupply = {vdd}
 
 .include ../spice/tia.spice
+.include ../spice/tia_fb.spice
 .include tia_fixture.sp
 
 .control

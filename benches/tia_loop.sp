@@ -2,6 +2,8 @@ tia_loop : differential and common-mode loop gain of the TIA
 
 .csparam vsupply = {vdd}
 
+.include ../spice/tia_fb.spice
+
 * ----------------------------------------------------------------------------
 * Supply and code
 * ----------------------------------------------------------------------------
