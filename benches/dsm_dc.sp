@@ -22,12 +22,14 @@ vinp   inps  0  pwl(0 {vdd/2-0.02} 562.5u {vdd/2-0.02} 562.6u {vdd/2} 1125u {vdd
 vinn   inns  0  pwl(0 {vdd/2+0.02} 562.5u {vdd/2+0.02} 562.6u {vdd/2} 1125u {vdd/2} 1125.1u {vdd/2-0.02})
 rinp   inps  inp  1k
 rinn   inns  inn  1k
+vrst   rsts  0  0
+rrst   rsts  rst  1k
 
 * ----------------------------------------------------------------------------
 * Modulator
 * ----------------------------------------------------------------------------
 .include ../spice/dsm.spice
-xdsm   vdd 0 inp inn vcm ib1 ib2 clk bs dsm
+xdsm   vdd 0 inp inn vcm ib1 ib2 clk rst bs dsm
 cbs    bs    0  20f
 
 * Supply charge on 1 uF, read at the window edges. The source starts at 1 ns

@@ -2,7 +2,7 @@
 * dsm.spice : second-order switched-capacitor delta-sigma modulator
 * ============================================================================
 
-.subckt dsm VDD VSS INP INN VCM IBIAS1 IBIAS2 CLK BS
+.subckt dsm VDD VSS INP INN VCM IBIAS1 IBIAS2 CLK RST BS
 
 * ----------------------------------------------------------------------------
 * Clock phases
@@ -96,6 +96,30 @@ xc2i1   v2p    o2p    sky130_fd_pr__cap_mim_m3_1       w=44.57 l=44.57  $ Ci2 = 
 xc2i2   v2n    o2n    sky130_fd_pr__cap_mim_m3_1       w=44.57 l=44.57
 
 * ----------------------------------------------------------------------------
+* Integrator reset
+* ----------------------------------------------------------------------------
+* While RST is high, transmission gates short Ci1 and Ci2 on both sides, so
+* each OTA follows its own input and the loop restarts from zero state. The
+* gates pass mid-rail nodes, so they are low-threshold devices. Their channel
+* charge is a few fC against 4 pF or more, which leaves a few tenths of a mV
+* of common mode on the capacitors and far less differentially.
+xr0n    rstb   RST    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xr0p    rstb   RST    VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+
+* Integrator 1. About 8 kOhm at ss_cold, so 28.8 pF empties to 1 % of the
+* last transfer before RST falls early in ph1.
+xr1pn   v1p    RST    o1p    VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xr1pp   v1p    rstb   o1p    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xr1nn   v1n    RST    o1n    VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xr1np   v1n    rstb   o1n    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35 ad=1.16   as=1.16   pd=8.58   ps=8.58
+
+* integrator 2, about 23 kOhm on 4 pF
+xr2pn   v2p    RST    o2p    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xr2pp   v2p    rstb   o2p    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xr2nn   v2n    RST    o2n    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xr2np   v2n    rstb   o2n    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+
+* ----------------------------------------------------------------------------
 * Comparator and feedback logic
 * ----------------------------------------------------------------------------
 * The comparator resolves when ph1e falls, and its SR latch holds the
@@ -137,6 +161,8 @@ cwph2b  ph2b   VSS    20f
 cwph2e  ph2e   VSS    20f
 cwph2eb ph2eb  VSS    20f
 cwvcm   VCM    VSS    20f
+cwrst   RST    VSS    20f
+cwrstb  rstb   VSS    10f
 cwo1p   o1p    VSS    10f
 cwo1n   o1n    VSS    10f
 

@@ -2,7 +2,7 @@
 * isasigma.spice : photodiode-to-bitstream channel, top level
 * ============================================================================
 
-.subckt isasigma VDD VSS IINP IINN CLK D0 D1 D2 D3 D4 D5 BS
+.subckt isasigma VDD VSS IINP IINN CLK RST D0 D1 D2 D3 D4 D5 BS
 
 * ----------------------------------------------------------------------------
 * Bias and common mode
@@ -17,7 +17,7 @@ xtia    VDD VSS IINP IINN outp outn vcm ibtia D0 D1 D2 D3 D4 D5 tia
 * ----------------------------------------------------------------------------
 * Modulator
 * ----------------------------------------------------------------------------
-xdsm    VDD VSS outp outn vcm ibota1 ibota2 CLK BS dsm
+xdsm    VDD VSS outp outn vcm ibota1 ibota2 CLK RST BS dsm
 
 * routing between the blocks
 cw_outp outp VSS 40f
