@@ -36,6 +36,8 @@ xccomp  loop          VSS                             sky130_fd_pr__cap_mim_m3_1
 * loop node until the mirror runs and xmd pulls the kick node to VDD. The
 * kick must go into the loop node. Pulling the mirror gate low instead drags
 * the follower drain to ground through xrcas, and the core stays off.
+* After a dip the kick node falls with the rail through the drain junction of
+* xmd, which re-arms the kick, so xmd must sit in the n-well on VDD.
 xcstart kick          VSS                             sky130_fd_pr__cap_mim_m3_1   w=22    l=22
 xms     loop          kick          VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  w=1     l=1    ad=0.29    as=0.29    pd=2.58   ps=2.58
 * quarter unit, charges the 1 pF kick node in a few microseconds
