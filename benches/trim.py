@@ -21,7 +21,7 @@ from isasigma.tables import MeasurementError, read_table, run_folder
 
 PEDESTALS_NA = (-75, -40, 0, 40, 75)
 SWEEP_NA     = 15        # null sweep either side of the pedestal
-STEP_NA      = 0.25
+STEP_NA      = 1
 
 # ----------------------------------------------------------------------------
 # Bench around the TIA

@@ -65,7 +65,8 @@ project yet and stands on the pending list (signoff/pending).
      - serious
      - A wait of 64 clocks or twice the measured recovery, with a code-step
        bench at three corners.
-     - Not yet covered: the codestep bench is not built.
+     - codestep bench at three corners (finding 13 below). The wait of the
+       calibration logic is not yet covered, because the logic is not built.
    * - 7
      - A span of +-45 mV at 27 C leaves too little margin at ss_cold for a
        30-sample mismatch run.
@@ -121,5 +122,89 @@ A second reading of the plan against the specification gave the case below.
      - The drawn tia_amp gets a configuration of kind analog with DRC, LVS
        and extraction, and the noise and tia_loop benches run there on the
        extracted netlist at the same corners and limits.
-     - Not yet covered: the drawn core is not built. The rule is written into
-       its pending entry.
+     - signoff/tia_amp.toml, which runs DRC, LVS and capacitance extraction
+       of the drawn core and holds noise and tia_pm on the extracted netlist
+       at the three corners. The channel's configuration simulates the same
+       extracted core in every bench.
+
+3. Review of the first cut
+--------------------------
+
+The first cut was reviewed as a whole channel, and the chain bench was rerun
+at ss_cold with the TIA, VCM and integrator nodes saved. The findings below
+came out of that review and of a second reading of the revised plan. Each
+run named under "Covered by" is recorded in the design notes with its
+figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - At power-up at ss_cold with -100 nA on the photodiode, both
+       integrators rail and the loop rings for about 90 clocks, so the first
+       counting window read 0.3320 against 0.3611.
+     - serious
+     - Fixed. RST shorts Ci1 and Ci2 through low-threshold transmission
+       gates. The chain bench holds RST from power-up until the TIA has
+       settled, as the calibration logic's hold output does under reset.
+     - chain at tt, ss_cold and ff_hot. The first window at ss_cold reads
+       0.3477 against 0.3479 explained by the corner's own Rf. Every window
+       lies within one count of that figure, except +100 nA at ss_cold (two
+       counts, explained from the saved TIA outputs).
+   * - 13
+     - A code change is not shown on transistors, and unaided recovery from
+       overload (about 90 clocks) exceeds the 64-clock wait.
+     - serious
+     - Fixed. Every code change is followed by an RST pulse of 4 clocks. The
+       codestep bench steps 0 to 32, 63 to 31 and 31 to 32, and the project
+       row codestep_recovery holds the recovery to 32 clocks.
+     - codestep at tt, ss_cold and ff_hot: 4 clocks for every step, that is,
+       recovered as soon as RST falls. The step without reset is printed as
+       recover_clocks_no_reset and held to no row.
+   * - 14
+     - The bias start-up is a capacitor kick, which a brown-out or a very
+       slow ramp might spend before the core starts.
+     - serious
+     - Already handled. The kick node is a p+ drain in the n-well on VDD,
+       so it falls with the rail and re-arms by itself. The startup bench
+       now adds a dip to 0 V for 20 us and a 1 ms ramp.
+     - startup at tt, ss_cold and ff_hot: all four ratios are 1.00.
+   * - 15
+     - VCM swings by about 50 mV every clock at ss_cold.
+     - minor
+     - Not stiffened. The swing is a 20 to 25 mV dip of about 20 ns at each
+       phase edge, settled before either sampling edge. A copy of the run
+       with 200 pF more on VCM cut it to 5 mV and moved no density or power
+       figure in the fourth digit.
+     - chain prints vcm_ripple_mv at every corner, held to no row.
+   * - 16
+     - RST has no driver at power-up while the calibration logic is in
+       reset.
+     - serious
+     - The chain and codestep benches drive RST exactly as the hold output
+       will. The hold output itself belongs to the calibration logic.
+     - chain and codestep. Not yet covered for the logic: the calibration
+       logic and its reset test are not built (pending list).
+   * - 17
+     - Magic's netlist is simulated finger by finger, and 14 um unit fingers
+       would double the whole-channel run.
+     - serious
+     - Fixed. The core is drawn with 56 um fingers, the LSB segment as one
+       14 um finger. The extracted core holds 170 devices against the
+       schematic's 109, and every bench of the channel simulates it.
+     - signoff/tia_amp.toml (DRC, LVS, extraction, noise and tia_pm on the
+       extracted core). Chain run time with the extracted core, design
+       notes.
+   * - 18
+     - The seventh search step can compare against an empty count and pick
+       c + 1, and a 10-bit counter wraps a stream stuck at 1.
+     - serious
+     - Belongs to the calibration logic (counters of 11 and 13 bits, the
+       count of the missing code taken in step 7).
+     - Not yet covered: the calibration logic is not built (pending list).

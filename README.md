@@ -17,9 +17,14 @@ TIA's input stage, so the cancellation adds no shot noise.
      PD 50p |   tia_amp    |  Co 50p          | dsm: integ 1 -> integ 2 -> comp --> BS
    IINN ----| INN     OUTP |--+--------------+      feedback Cd1 to the rails
             +-----/\/\-----+                     clkgen <-- CLK 512 kHz
-   D5..D0 --> offset DAC in the input array
+   D5..D0 --> offset DAC in the input array        RST --> shorts Ci1 and Ci2
    bias: IBTIA, IBOTA1, IBOTA2, VCM = VDD/2 --> tia, dsm
 ```
+
+The TIA core tia_amp, with the amplifier, its common-mode loop and every DAC
+segment, is drawn (layout/tia_amp.py) and every bench simulates it
+extracted. The feedback network, the modulator and the bias block are
+schematics.
 
 ## 2. Ports
 
@@ -30,11 +35,14 @@ The top cell isasigma (spice/isasigma.spice) has the ports below.
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | IINP, IINN | input | photodiode anode and cathode |
 | CLK | input | modulator clock, 512 kHz |
+| RST | input | high shorts both integrating capacitors; driven by the calibration logic's hold output |
 | D0 .. D5 | input | offset DAC code, D0 the LSB |
 | BS | output | bitstream, valid at the rising edge of CLK |
 
 The ones density follows d = 1/2 + (2 Rf I - Vos(code)) / (2 FS), where I is
 the current into IINP, Rf = 200 kOhm and FS = (Cd1/Cs1) VDD = 160 mV at 1.8 V.
+RST is held high from power-up until the TIA has settled, and for at least
+4 clocks after every code change, so the modulator restarts from zero state.
 
 ## 3. Results
 
@@ -71,29 +79,33 @@ script and stands in for the calibration logic, which is not built yet.
 ## 4. Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machine, besides ngspice, the SKY130 kit under PDK_ROOT and Python 3 with
-NumPy and pytest (requirements.txt). `signoff` judges every row of the
-specification. Its last line is the verdict, and only SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that every failure stands on the pending list
-(signoff/pending), which CI prints.
+machine, besides ngspice, Magic, Netgen and KLayout, the SKY130 kit under
+PDK_ROOT, a Python with the klayout module for the layout script
+(PYTHON_EXE, /opt/eda/bin/python3 by default) and Python 3 with NumPy and
+pytest (requirements.txt). `signoff` judges every row of the specification.
+Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failure stands on the pending list (signoff/pending),
+which CI prints.
 
 | Command | What it runs |
 |---|---|
 | `make sim` | the whole channel at the typical corner (bench chain), printing the three densities and the power |
-| `make check` | the unit tests of the measurement code, then `signoff run` on every configuration in signoff/ |
+| `make layout` | the layout script, which writes build/gds/tia_amp.gds |
+| `make layout-png` | the layout picture doc/tia_amp_layout.png |
+| `make check` | the unit tests of the measurement code, then the layout, then `signoff run` on every configuration in signoff/ |
+| `make crossings` | the shortest bench of each block at the corner crossings (benches/crossings.toml), outside CI |
 
 `make sim CORNER=ss_cold` runs another corner. CI runs `.ci/run`, which
-installs what it uses and runs `make check`. On an 8-core machine the run of
-section 3 took about 22 minutes (1238 s of benches and 88 s of fault runs), most of it in the chain bench, which takes 11 to
-13 minutes a corner on one core.
+installs what it uses and runs `make check`. CI_TIME_TEXT
 
 ## 5. Layout of the repository
 
 | Folder | Content |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
+| layout/ | the layout script of the TIA core and its picture |
 | benches/ | ngspice decks and their measurement scripts |
 | python/isasigma/ | measurement code |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | unit tests, planted faults (tests/faults) and test inputs (tests/cases) |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes and the layout picture |
