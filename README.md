@@ -46,35 +46,50 @@ RST is held high from power-up until the TIA has settled, and for at least
 
 ## 3. Results
 
-All figures below come from one run of `signoff run signoff/isasigma.toml`
-(through `make check` on a clean clone), on the schematic netlists with
-estimated wire loads. No layout is drawn yet, and the model rows are not
-built. The verdict of that run was SIGNOFF OPEN, with every failure on the
-pending list.
+All figures below come from one run of `.ci/run` on a clean clone of this
+tree (`make check`, which runs `signoff run signoff/isasigma.toml` and then
+`signoff run signoff/tia_amp.toml`). The TIA core tia_amp is simulated
+extracted from its layout in every bench of both configurations, with the
+schematic feedback network, modulator and bias block around it. signoff
+labels the channel's rows "met on the schematic", because every bench there
+also holds schematic blocks. The channel ended SIGNOFF OPEN, with only the
+rows of the model and the calibration logic (sndr, agreement, cal_*)
+failing, all on the pending list. The drawn core ended SIGNOFF PASS (DRC
+clean in the kit's KLayout deck and in Magic's full rules, LVS match, noise
+and tia_pm on the extracted core, layout fault caught).
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | function_tt, density error at code 32 | chain | at most 0.02 at tt | 0.0039 | | |
-| function, density error at code 32 | chain | at most 0.05 | 0.0039 | 0.0291 | 0.0160 |
-| power | chain | at most 1.1 mW at tt | 0.716 mW | (0.635 mW) | (0.826 mW) |
+| function, density error at code 32 | chain | at most 0.05 | 0.0039 | 0.0135 | 0.0121 |
+| power | chain | at most 1.1 mW at tt | 0.715 mW | (0.633 mW) | (0.826 mW) |
 | noise, 10 Hz to 2 kHz at 85 C, worst of codes 0, 31, 63 | noise | at most 14 pA | 10.71 pA | 10.04 pA | 11.65 pA |
-| pedestal_range | dacspan | at least 75 nA | 118.3 nA | 94.2 nA | 145.7 nA |
-| pedestal_range_mismatch, worst of 30 samples | dacspan | at least 75 nA | 116.6 nA | 92.6 nA | 143.9 nA |
-| residual, worst of five pedestals | trim | at most 6 nA | 1.87 nA | 1.59 nA | 1.70 nA |
-| tia_pm, worst of codes and Cs1 load | tia_loop | at least 55 deg | 79.7 deg | 82.2 deg | 76.5 deg |
-| tia_cm_pm | tia_loop | at least 45 deg | 69.5 deg | 75.9 deg | 65.3 deg |
+| pedestal_range | dacspan | at least 75 nA | 118.3 nA | 94.3 nA | 145.7 nA |
+| pedestal_range_mismatch, worst of 30 samples | dacspan | at least 75 nA | 116.1 nA | 92.2 nA | 143.4 nA |
+| residual, worst of five pedestals | trim | at most 6 nA | 1.80 nA | 1.47 nA | 1.69 nA |
+| residual_mismatch, worst of 30 samples (project row) | trim | at most 6 nA | 2.37 nA | | |
+| tia_pm, worst of codes and Cs1 load | tia_loop | at least 55 deg | 79.7 deg | 82.1 deg | 76.4 deg |
+| tia_cm_pm | tia_loop | at least 45 deg | 68.3 deg | 74.6 deg | 64.1 deg |
 | integrator_pm, worse OTA | integ_loop | at least 45 deg | 100.9 deg | 103.2 deg | 95.0 deg |
 | integrator_cm_pm, worse OTA | integ_loop | at least 45 deg | 90.1 deg | 74.5 deg | 88.2 deg |
-| startup, both supply ramps | startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
+| startup, four supply cases | startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
+| codestep_recovery, worst of three steps (project row) | codestep | at most 32 clocks | 4 | 4 | 4 |
 | sndr, agreement, cal_* | | | not built | | |
 
 Power at ss_cold and ff_hot is printed by the bench and held to no limit.
-The densities of the chain bench at tt were 0.3711, 0.5000 and 0.6250
-against the design values 0.3750, 0.5000 and 0.6250 at -100, 0 and +100 nA.
-At ss_cold and ff_hot the design transfer uses the nominal Rf of 200 kOhm,
-so the resistor corner shows as a gain error (Rf is about 221 kOhm and
-176 kOhm there). The search in the trim bench is written in its Python
-script and stands in for the calibration logic, which is not built yet.
+The chain bench holds RST from power-up for 24 clocks and then counts 256
+clocks at each of -100, 0 and +100 nA. Its densities at tt were 0.3750,
+0.4961 and 0.6250 against the design values 0.3750, 0.5000 and 0.6250. At
+ss_cold and ff_hot the design transfer uses the nominal Rf of 200 kOhm, so
+the resistor corner shows as a gain error. The bench measures a replica of
+the feedback resistor (219.1 kOhm at ss_cold, 180.1 kOhm at ff_hot), and
+against that resistance the worst window error was 0.0039 at tt and ff_hot
+and 0.0076 at ss_cold. The codestep bench steps the code 0 to 32, 63 to 31
+and 31 to 32 with a reset pulse of 4 clocks, and the modulator recovered as
+soon as RST fell. The search in the trim bench is written in its Python
+script and stands in for the calibration logic, which is not built yet. The
+design notes (doc/design_notes.md) give the runs behind each block and the
+corner crossings, which are run outside CI.
 
 ## 4. Use
 
@@ -96,7 +111,10 @@ which CI prints.
 | `make crossings` | the shortest bench of each block at the corner crossings (benches/crossings.toml), outside CI |
 
 `make sim CORNER=ss_cold` runs another corner. CI runs `.ci/run`, which
-installs what it uses and runs `make check`. CI_TIME_TEXT
+installs what it uses and runs `make check`. On an 8-core machine that run took 16 min
+46 s, of which 911 s were the channel's benches and 45 s its fault run, and
+about a minute the drawn core's configuration. The chain bench takes 12 to
+13 minutes a corner on one core and the codestep bench 5 to 6 minutes.
 
 ## 5. Layout of the repository
 

@@ -111,7 +111,9 @@ default reltol (`signoff sim signoff/isasigma.toml chain --corner CORNER
 -j 1`). That is at or above the ten-minute budget of the plan. With the
 extracted core and RST (section 8) the same command took 12 min 36 s at tt,
 12 min 58 s at ss_cold and 11 min 21 s at ff_hot, on a machine running
-about eight other simulations.
+about eight other simulations. In the clean-clone CI run (`.ci/run`, 8
+cores) it took 12 min 12 s at tt, 12 min 35 s at ss_cold and 11 min 58 s at
+ff_hot, and the codestep bench 5 min 20 s to 5 min 42 s.
 
 ## 6. Benches
 
@@ -382,7 +384,9 @@ gave residuals from 1.105 nA to 2.371 nA (worst sample 18, limit 6 nA) and
 reaches from 116.06 nA to 119.13 nA. The midpoint of the two nulls of each
 sample gives the random input offset, whose sigma was 0.365 mV (0.912 nA
 times 400 kOhm), against the 0.6 mV of the plan. The schematic gave 0.357 mV
-and a worst residual of 2.383 nA.
+and a worst residual of 2.383 nA. The clean-clone CI run gave the same worst
+residual (2.371 nA, sample 18), and the worst reach of its mismatch runs was
+92.23 nA at ss_cold.
 
 | Failure | Cause | Fix |
 |---|---|---|
