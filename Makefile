@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 
-.PHONY: all sim test layout layout-png signoff check crossings clean
+.PHONY: all sim cal test layout layout-png datasheet signoff check crossings clean model-records model-crossings
 
 all: check
 
@@ -19,6 +19,13 @@ sim:
 	@cat build/sim-chain/spec/chain/*/post.log 2>/dev/null || true
 
 # ----------------------------------------------------------------------------
+# Calibration logic against the model, outside signoff
+# ----------------------------------------------------------------------------
+cal:
+	mkdir -p build/cal
+	SIGNOFF_DIR=build/cal $(PYTHON) benches/cal_bench.py
+
+# ----------------------------------------------------------------------------
 # Drawn TIA core
 # ----------------------------------------------------------------------------
 layout:
@@ -26,6 +33,18 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) layout/tia_amp_png.py
+
+# ----------------------------------------------------------------------------
+# Datasheet plots
+# ----------------------------------------------------------------------------
+# MODEL_RECORDS is the target that writes the model's CSV records under
+# build/model. While it is empty, those records must already be there.
+# DATASHEET_PLOTS picks some plots by name, all of them when empty.
+MODEL_RECORDS   ?= model-records
+DATASHEET_PLOTS ?=
+
+datasheet: layout-png $(MODEL_RECORDS)
+	$(PYTHON) doc/datasheet_plots.py $(DATASHEET_PLOTS)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -67,6 +86,47 @@ crossings: layout
 	| xargs -P $(CROSSINGS_JOBS) -L 1 sh -c '$(CROSSINGS_RUN)' || status=1; \
 	grep -h -e '^row ' -e ': ' build/crossings/*/*.log; \
 	exit $$status
+
+# ----------------------------------------------------------------------------
+# Model records, outside CI
+# ----------------------------------------------------------------------------
+# The sndr run at each corner leaves the block tables that its level sweep
+# and the spectrum read. signoff sim exits non-zero while the sndr row is
+# missed, so a run counts as made when its tables can be read.
+MODEL_CORNERS := tt ss_cold ff_hot
+MODEL_TABLES   = build/model/sndr_$$corner/spec/sndr/$$corner
+
+model-records: layout
+	@mkdir -p build/model
+	@for corner in $(MODEL_CORNERS); do \
+		echo "sndr $$corner"; \
+		signoff sim signoff/isasigma.toml sndr --corner $$corner --out build/model/sndr_$$corner -j 1 \
+			> build/model/sndr_$$corner.log 2>&1; \
+		grep -h '^row sndr,' build/model/sndr_$$corner.log; \
+		$(PYTHON) benches/sndr.py --tables $(MODEL_TABLES) --levels build/model/sndr_level_$$corner.csv || exit 1; \
+	done
+	$(PYTHON) benches/sndr.py --tables build/model/sndr_tt/spec/sndr/tt --spectrum build/model/spectrum_tt.csv
+
+# SNDR at the corner crossings, gathered into build/model/sndr_crossings.csv.
+# A run counts as made when it printed sndr_db, as above.
+MODEL_CROSSINGS_RUN = signoff sim benches/crossings.toml sndr --corner $$0 \
+                      --out build/crossings/$$0/sndr -j 1 > build/crossings/$$0/sndr.log 2>&1; \
+                      grep -h "^row sndr," build/crossings/$$0/sndr.log
+
+model-crossings: layout
+	@for corner in $(CROSSINGS_CORNERS); do mkdir -p build/crossings/$$corner; done
+	@mkdir -p build/model
+	@for corner in $(CROSSINGS_CORNERS); do echo "$$corner"; done \
+	| xargs -P $(CROSSINGS_JOBS) -L 1 sh -c '$(MODEL_CROSSINGS_RUN)'
+	@echo "corner,sndr_db,sndr_without_ota_noise_db" > build/model/sndr_crossings.csv
+	@status=0; for corner in $(CROSSINGS_CORNERS); do \
+		log=build/crossings/$$corner/sndr/spec/sndr/$$corner/command.log; \
+		sndr=$$(sed -n 's/^sndr_db = //p' $$log 2>/dev/null); \
+		quiet=$$(sed -n 's/^sndr_without_ota_noise_db = //p' $$log 2>/dev/null); \
+		if [ -z "$$sndr" ]; then echo "$$corner sndr gave no figure, see build/crossings/$$corner/sndr.log"; status=1; fi; \
+		echo "$$corner,$$sndr,$$quiet" >> build/model/sndr_crossings.csv; \
+	done; \
+	cat build/model/sndr_crossings.csv; exit $$status
 
 clean:
 	rm -rf build

@@ -52,21 +52,29 @@ project yet and stands on the pending list (signoff/pending).
      - serious
      - Final count over 4096 clocks, ok within 23 of 2048, decided by the
        count alone.
-     - Not yet covered: the calibration logic and its bench are not built.
+     - cal_bench: made-up streams with final counts of exactly 2071, 2072,
+       2025 and 2024 pin both edges of the band, and pedestals beyond each
+       end of the span end at code 0 or 63 with ok cleared at three corners.
+       trim: the logic against the model on each corner's transistor DAC
+       curve clears ok just beyond both ends of the span.
    * - 5
      - The seventh search step at code 63 applies code 64, which wraps to 0.
      - serious
      - The seventh step is skipped at code 63 and keeps c on a tie.
-     - The search of the trim bench, with its unit tests (end codes and tie).
-       The calibration logic is not yet covered.
+     - cal_bench cases stuck at 1 (code 63, seventh step skipped) and stuck
+       at 0, and a made-up stream that ties at the seventh step. The planted
+       fault cal_tie_keeps_upper (a strict comparison at the seventh step) is
+       caught by cal_bench.
    * - 6
      - A code change steps the TIA output by up to 21 times the offset step
        and may overload the modulator for longer than the wait after it.
      - serious
      - A wait of 64 clocks or twice the measured recovery, with a code-step
        bench at three corners.
-     - codestep bench at three corners (finding 13 below). The wait of the
-       calibration logic is not yet covered, because the logic is not built.
+     - codestep bench at three corners (finding 13 below). cal_bench
+       checks that every code the logic applies is held in reset for exactly
+       4 clocks and followed by 64 ignored clocks, and the model carries the
+       TIA's step after a code change.
    * - 7
      - A span of +-45 mV at 27 C leaves too little margin at ss_cold for a
        30-sample mismatch run.
@@ -189,8 +197,10 @@ figures.
      - serious
      - The chain and codestep benches drive RST exactly as the hold output
        will. The hold output itself belongs to the calibration logic.
-     - chain and codestep. Not yet covered for the logic: the calibration
-       logic and its reset test are not built (pending list).
+     - chain and codestep. cal_bench's reset test holds rst_n low with
+       every input unknown and finds every output known and hold high, and
+       its mid-search case checks that hold rises in the same time step as
+       rst_n falls.
    * - 17
      - Magic's netlist is simulated finger by finger, and 14 um unit fingers
        would double the whole-channel run.
@@ -205,6 +215,8 @@ figures.
      - The seventh search step can compare against an empty count and pick
        c + 1, and a 10-bit counter wraps a stream stuck at 1.
      - serious
-     - Belongs to the calibration logic (counters of 11 and 13 bits, the
-       count of the missing code taken in step 7).
-     - Not yet covered: the calibration logic is not built (pending list).
+     - Fixed in the calibration logic (rtl/isasigma_cal.sv): counters of 11
+       and 13 bits, and the seventh step counts whichever of c and c + 1 has
+       no count yet.
+     - cal_bench: the -96 nA case at ss_cold keeps no trial and counts code
+       0 at the seventh step, and the stream stuck at 1 ends at code 63.

@@ -16,7 +16,29 @@ xclk    VDD VSS CLK ph1 ph1e ph2 ph2e ph1b ph1eb ph2b ph2eb clkgen
 * plates return to VCM in ph2, which also sets the OTA input common mode.
 * The feedback plates are shorted in ph1 and then switched to opposite
 * rails, so the two halves draw no net charge from VCM.
-xota1   VDD VSS v1n v1p o1p o1n VCM IBIAS1 ph1 ph2 ota
+xota1   VDD VSS c1a c1b c1p c1n VCM IBIAS1 ph1 ph2 ota
+
+* Chopper around OTA 1. Both its inputs and outputs are swapped at the start
+* of every ph1, while Ci1 holds the state, so the OTA's flicker noise and
+* offset reach the loop at half the clock rate, out of the band. The swap is
+* break-before-make, because a moment with both sets on would short o1p to
+* o1n and lose the charge on Ci1.
+xh1an   c1a    chs    v1n    VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58  $ gate charge only
+xh1ap   c1a    chsb   v1n    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xh1bn   c1b    chs    v1p    VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xh1bp   c1b    chsb   v1p    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xh1cn   c1a    chx    v1p    VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xh1cp   c1a    chxb   v1p    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xh1dn   c1b    chx    v1n    VSS  sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xh1dp   c1b    chxb   v1n    VDD  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xh2an   o1p    chs    c1p    VSS  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ carries the transfer current
+xh2ap   o1p    chsb   c1p    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
+xh2bn   o1n    chs    c1n    VSS  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
+xh2bp   o1n    chsb   c1n    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
+xh2cn   o1p    chx    c1n    VSS  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
+xh2cp   o1p    chxb   c1n    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
+xh2dn   o1n    chx    c1p    VSS  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
+xh2dp   o1n    chxb   c1p    VDD  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * sampling
 xs1i1n  a1p    ph1    INP    VSS  sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58  $ wide, settles Cs1 in ph1 at ss_cold
@@ -53,6 +75,48 @@ xc1d1   d1p    b1p    sky130_fd_pr__cap_mim_m3_1       w=25.15 l=25.15  $ Cd1 = 
 xc1d2   d1n    b1n    sky130_fd_pr__cap_mim_m3_1       w=25.15 l=25.15
 xc1i1   v1p    o1p    sky130_fd_pr__cap_mim_m3_1       w=119.85 l=119.85  $ Ci1 = 28.8 pF, gain 1/2
 xc1i2   v1n    o1n    sky130_fd_pr__cap_mim_m3_1       w=119.85 l=119.85
+
+* ----------------------------------------------------------------------------
+* Chopper clock
+* ----------------------------------------------------------------------------
+* A master-slave toggle clocked by ph1 halves the clock. RST clears the slave,
+* so a run that starts from a DC point has a known chopper phase rather than
+* a latch left at its metastable point.
+xt1n    cm     ph1b   cs     VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt1p    cm     ph1    cs     VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xt2n    cmb    cm     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt2p    cmb    cm     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xt3n    cmf    cmb    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ weak keeper
+xt3p    cmf    cmb    VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt4n    cm     ph1    cmf    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt4p    cm     ph1b   cmf    VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xt5n    cs     ph1    cmb    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt5p    cs     ph1b   cmb    VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xt6n    csb    cs     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt6p    csb    cs     VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xt7n    csf    csb    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ weak keeper
+xt7p    csf    csb    VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=1    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt8n    cs     ph1b   csf    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xt8p    cs     ph1    csf    VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xt9n    cs     RST    VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58  $ overrides the slave while RST is high
+
+* break-before-make pair, then drivers
+xu1na   ns     csb    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xu1nb   ns     nx     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xu1pa   ns1    csb    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xu1pb   ns     nx     ns1    VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xu2na   nx     cs     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xu2nb   nx     ns     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xu2pa   nx1    cs     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xu2pb   nx     ns     nx1    VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xu3n    chsb   ns     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xu3p    chsb   ns     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xu4n    chs    chsb   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xu4p    chs    chsb   VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xu5n    chxb   nx     VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xu5p    chxb   nx     VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xu6n    chx    chxb   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xu6p    chx    chxb   VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 
 * ----------------------------------------------------------------------------
 * Integrator 2

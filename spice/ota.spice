@@ -7,10 +7,10 @@
 * ----------------------------------------------------------------------------
 * Bias, all branches mirrored from IBIAS
 * ----------------------------------------------------------------------------
-xmb0    IBIAS  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58  $ input diode
-xmb1    vbp    IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58
+xmb0    IBIAS  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ input diode
+xmb1    vbp    IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
 xmb2    vbp    vbp    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=30    l=1    ad=8.7    as=8.7    pd=60.58  ps=60.58
-xmb3    vbpc   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=3     l=1    ad=0.87   as=0.87   pd=6.58   ps=6.58  $ half current
+xmb3    vbpc   IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=2     l=4    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ half current
 xmb4    vbpc   vbpc   VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.25  l=1    ad=0.3625 as=0.3625 pd=3.08   ps=3.08  $ 12x density sets the cascode margin
 xmb5    vbnc   vbp    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt w=15    l=1    ad=4.35   as=4.35   pd=30.58  ps=30.58  $ half current
 xmb6    vbnc   vbnc   VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=1.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 9x density sets the cascode margin
@@ -25,13 +25,18 @@ xm2     foldp  INN    tail   tail sky130_fd_pr__pfet_01v8_lvt w=240   l=0.5  ad=
 * ----------------------------------------------------------------------------
 * Folded cascode
 * ----------------------------------------------------------------------------
+* The sinks and their mirror run at a large overdrive (W/L of 1 to 3, L of
+* 4 um), because their channel noise, sampled at the end of the transfer,
+* dominated the OTA's share of the first integrator's noise at W/L of 6 to
+* 18. They sit at the edge of triode at the folding node, which lowers their
+* gm further and the DC gain to about 57 dB, still a leak under 0.1 %.
 * Three quarters of each sink follow the CMFB. The fixed quarter is below the
 * 2 x IBIAS of the top sources, so the CMFB can still raise the outputs when
 * a high input common mode starves the tail at start-up.
-xmsp    foldp  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58  $ IBIAS
-xmsn    foldn  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=6     l=1    ad=1.74   as=1.74   pd=12.58  ps=12.58
-xmcsp   foldp  vctl   VSS    VSS  sky130_fd_pr__nfet_01v8     w=18    l=1    ad=5.22   as=5.22   pd=36.58  ps=36.58  $ 3 x IBIAS at vctl = V(IBIAS)
-xmcsn   foldn  vctl   VSS    VSS  sky130_fd_pr__nfet_01v8     w=18    l=1    ad=5.22   as=5.22   pd=36.58  ps=36.58
+xmsp    foldp  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ IBIAS
+xmsn    foldn  IBIAS  VSS    VSS  sky130_fd_pr__nfet_01v8     w=4     l=4    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmcsp   foldp  vctl   VSS    VSS  sky130_fd_pr__nfet_01v8     w=12    l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58  $ 3 x IBIAS at vctl = V(IBIAS)
+xmcsn   foldn  vctl   VSS    VSS  sky130_fd_pr__nfet_01v8     w=12    l=4    ad=3.48   as=3.48   pd=24.58  ps=24.58
 xmcp    OUTP   vbnc   foldp  VSS  sky130_fd_pr__nfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
 xmcn    OUTN   vbnc   foldn  VSS  sky130_fd_pr__nfet_01v8     w=10    l=1    ad=2.9    as=2.9    pd=20.58  ps=20.58
 xmpcp   OUTP   vbpc   topp   VDD  sky130_fd_pr__pfet_01v8_lvt w=60    l=1    ad=17.4   as=17.4   pd=120.58 ps=120.58

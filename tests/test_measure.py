@@ -141,35 +141,6 @@ def test_average_power_of_known_current():
 
 
 # ----------------------------------------------------------------------------
-# Code search
-# ----------------------------------------------------------------------------
-
-def density_of(pedestal_mv, step_mv=1.4):
-    return lambda code: 0.5 + (pedestal_mv - (code - 31.5) * step_mv) / 320.0
-
-
-@pytest.mark.parametrize("pedestal_mv", [-40.0, -12.3, 0.0, 7.7, 40.0])
-def test_search_code_lands_on_nearest_code(pedestal_mv):
-    density = density_of(pedestal_mv)
-    best = min(range(64), key=lambda code: abs(density(code) - 0.5))
-    assert measure.search_code(density) == best
-
-
-def test_search_code_keeps_lower_code_on_tie():
-    assert measure.search_code(density_of(-0.7)) == 31
-
-
-def test_search_code_stops_at_end_codes():
-    def stuck(level):
-        def density(code):
-            assert 0 <= code <= 63
-            return level
-        return density
-    assert measure.search_code(stuck(1.0)) == 63
-    assert measure.search_code(stuck(0.0)) == 0
-
-
-# ----------------------------------------------------------------------------
 # Tables
 # ----------------------------------------------------------------------------
 

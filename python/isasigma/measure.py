@@ -148,30 +148,6 @@ def worst_peak_to_peak(time, value, windows):
 
 
 # ----------------------------------------------------------------------------
-# Code search
-# ----------------------------------------------------------------------------
-
-def search_code(density_at):
-    """Successive approximation on the DAC code with the seventh step.
-
-    A density above one half keeps the bit. The seventh step compares the
-    neighbour c + 1 and keeps whichever is nearer one half, c on a tie, and is
-    skipped at code 63.
-    """
-    code = 0
-    for bit in range(5, -1, -1):
-        trial = code | (1 << bit)
-        if density_at(trial) > 0.5:
-            code = trial
-
-    if code < 63:
-        here, above = density_at(code), density_at(code + 1)
-        if abs(above - 0.5) < abs(here - 0.5):
-            code += 1
-    return code
-
-
-# ----------------------------------------------------------------------------
 # Recovery after a code step
 # ----------------------------------------------------------------------------
 

@@ -1,0 +1,443 @@
+#!/usr/bin/env python3
+# ============================================================================
+# sndr.py : block simulations and the model's SNDR at -6 dBFS
+# ============================================================================
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from isasigma import model
+from isasigma.tables import MeasurementError, read_table, run_folder
+
+LEVEL_DBFS  = -6.0
+CLOCKS      = 65536
+SIGNAL_HZ   = 650.0      # H2 and H3 fall in the band
+TCLK        = 1 / model.CLOCK_HZ
+SPICE_INIT  = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+# Capacitor device lines of the modulator, a side each
+DSM_CAPACITORS = {
+    "cs1p": "xc1s1", "cs1n": "xc1s2", "cd1p": "xc1d1", "cd1n": "xc1d2", "ci1p": "xc1i1", "ci1n": "xc1i2",
+    "cs2p": "xc2s1", "cs2n": "xc2s2", "cd2p": "xc2d1", "cd2n": "xc2d2", "ci2p": "xc2i1", "ci2n": "xc2i2",
+}
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# Sampled-gain run, in clocks from the first rising edge
+RELEASE_CLOCK = 2
+LOW_WINDOW    = (10, 22)
+STEP_CLOCK    = 22
+HIGH_WINDOW   = (42, 54)
+LOW_NA, HIGH_NA = -100.0, 100.0
+
+# ----------------------------------------------------------------------------
+# Decks and ngspice
+# ----------------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasurementError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def deck(title, lines, includes=(), temp=None):
+    text = [f"* {title}",
+            f".include {environment('SIGNOFF_HEADER')}",
+            f".include {environment('SIGNOFF_NETLIST')}"]
+    text += [f".include {ROOT / path}" for path in includes]
+    if temp is not None:
+        text.append(f".temp {temp}")
+    return "\n".join(text + list(lines) + [".end", ""])
+
+
+def run_ngspice(folder, name, text):
+    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(output)
+    trouble = [line for line in output.splitlines()
+               if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted"
+                           r"|.*singular matrix|.*no such vector|.*not found", line)]
+    if done.returncode != 0 or trouble:
+        raise MeasurementError(f"ngspice failed on {name}.sp: {(trouble or ['exit ' + str(done.returncode)])[0][:160]}")
+
+
+def code_lines(code, vdd):
+    return [f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
+
+
+def wrdata(name, vectors):
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name} {' '.join(vectors)}"]
+
+
+# ----------------------------------------------------------------------------
+# Capacitors as drawn in the modulator
+# ----------------------------------------------------------------------------
+
+def dsm_capacitors():
+    """Parameters of each MIM capacitor line of spice/dsm.spice, by device name."""
+    path = ROOT / "spice" / "dsm.spice"
+    found = {}
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in DSM_CAPACITORS.values():
+            if len(words) < 5 or words[3] != MIM:
+                raise MeasurementError(f"{path}: {words[0]} is not a {MIM} with its size")
+            found[words[0].lower()] = " ".join(words[4:])
+    missing = sorted(set(DSM_CAPACITORS.values()) - set(found))
+    if missing:
+        raise MeasurementError(f"{path} has no capacitor {', '.join(missing)}")
+    return found
+
+
+def capacitor_lines():
+    """Each capacitor of the modulator on its own node, driven for an AC run."""
+    drawn = dsm_capacitors()
+    lines = []
+    for name, device in DSM_CAPACITORS.items():
+        lines += [f"vcap_{name} node_{name} 0 dc 0 ac 1",
+                  f"xcap_{name} node_{name} 0 {MIM} {drawn[device]}"]
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Fixtures
+# ----------------------------------------------------------------------------
+
+def ota_dc_fixture():
+    """Both OTAs held in a DC loop whose sweep source sets the output.
+
+    vsw sits in the feedback path with half on each side, so the input
+    common mode stays at the output's. The CMFB banks are open with PH1 and
+    PH2 low, and a servo puts vctl where the charged banks would hold it.
+    """
+    lines = ["vsup   vdd   0     {vdd}",
+             "vsw    vsw   0     dc 0",
+             "vcmo   vcmo  0     {vdd/2}",
+             "ibo1   vdd   ibo1  dc 12u",
+             "ibo2   vdd   ibo2  dc 5u"]
+    for k in (1, 2):
+        lines += [f"xo{k}    vdd 0 sp{k} sn{k} op{k} on{k} vcmo ibo{k} 0 0 ota",
+                  f"ep{k}    sp{k}  on{k}  vsw 0  0.5",
+                  f"en{k}    sn{k}  op{k}  vsw 0 -0.5",
+                  f"bcm{k}   xo{k}.vctl 0 v = v(ibo{k}) + 0.5*(v(op{k})+v(on{k})) - v(vcmo)"]
+    return lines
+
+
+def ota_noise_fixture():
+    """Integrator 1 as it stands in ph2, for the noise at its summing node.
+
+    Cs1 returns to VCM and Cd1 to a rail, both on the summing node. The
+    capacitors are direct, without switches, so the run holds the OTA's noise
+    alone. Very large inductors give the DC point and are open in the band.
+    """
+    drawn = dsm_capacitors()
+    ci, cs, cd = drawn["xc1i1"], drawn["xc1s1"], drawn["xc1d1"]
+    return ["vcmn   vcmn  0     dc {vdd/2} ac 1",
+            "ibn    vdd   ibn   dc 12u",
+            "xn1    vdd 0 tp tn top ton vcmn ibn 0 0 ota",
+            f"xncip  tn    top   {MIM} {ci}",
+            f"xncin  tp    ton   {MIM} {ci}",
+            f"xncsp  tn    vcmn  {MIM} {cs}",
+            f"xncsn  tp    vcmn  {MIM} {cs}",
+            f"xncdp  tn    0     {MIM} {cd}",
+            f"xncdn  tp    vdd   {MIM} {cd}",
+            "lnp    tn    top   1e12",
+            "lnn    tp    ton   1e12",
+            "bcmn   xn1.vctl 0 v = v(ibn) + 0.5*(v(top)+v(ton)) - v(vcmn)"]
+
+
+def sampling_fixture(code):
+    """TIA and the real modulator from their operating point, with a step of the input.
+
+    The run starts from DC at the full supply, with the clock low, so the TIA
+    output starts settled and Cs1 only has to charge the first few clocks.
+    """
+    tstart = 1e-6
+    step = tstart + STEP_CLOCK * TCLK + 5e-9
+    release = tstart + RELEASE_CLOCK * TCLK + 5e-9
+    stop = tstart + HIGH_WINDOW[1] * TCLK + 0.25 * TCLK
+    lines = [f".param tclk = {TCLK}",
+             "vsup   vdd   0     {vdd}",
+             "ibias  vdd   ib    dc 5u",
+             "ibias1 vdd   ib1   dc 12u",
+             "ibias2 vdd   ib2   dc 5u",
+             "rvcmt  vdd   vcm   50k",
+             "rvcmb  vcm   0     50k",
+             "cvcm   vcm   0     4p",
+             "cpd    iinp  iinn  50p",
+             f"ipd    iinn  iinp  pwl(0 {LOW_NA}n {step} {LOW_NA}n {step + 0.5e-6} {HIGH_NA}n)",
+             f"vclk   clk   0     pulse(0 {{vdd}} {tstart} 2n 2n {{tclk/2 - 2n}} {{tclk}})",
+             f"vrst   rst   0     pwl(0 {{vdd}} {release} {{vdd}} {release + 2e-9} 0)",
+             "cbs    bs    0     2p"]
+    lines += [f"rd{bit}    d{bit}    {'vdd' if code >> bit & 1 else '0'}     1k" for bit in range(6)]
+    lines += ["xtia   vdd 0 iinp iinn outp outn vcm ib d0 d1 d2 d3 d4 d5 tia",
+              "xdsm   vdd 0 outp outn vcm ib1 ib2 clk rst bs dsm",
+              ".nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(iinp)={vdd/2} v(iinn)={vdd/2}",
+              "* Damped trapezoidal integration, as in the channel benches",
+              ".options xmu=0.2"]
+    windows = {"low_start": tstart + (LOW_WINDOW[0] - 0.25) * TCLK,
+               "low_stop": tstart + (LOW_WINDOW[1] - 0.25) * TCLK,
+               "high_start": tstart + (HIGH_WINDOW[0] - 0.25) * TCLK,
+               "high_stop": tstart + (HIGH_WINDOW[1] - 0.25) * TCLK,
+               "low_current": LOW_NA * 1e-9, "high_current": HIGH_NA * 1e-9}
+    return lines, stop, windows
+
+
+def comparator_fixture():
+    """The comparator under a slow ramp up and back down, 64 clocks each way."""
+    ramp = 64 * TCLK
+    return [f".param tclk = {TCLK}",
+            "vsup   vdd   0     {vdd}",
+            "vcmc   vcmc  0     {vdd/2}",
+            f"vclk   clk   0     pulse(0 {{vdd}} {0.5 * TCLK} 2n 2n {{tclk/2 - 2n}} {{tclk}})",
+            f"vin    vin   0     pwl(0 -5m {ramp} 5m {2 * ramp} -5m)",
+            "ecp    inp   vcmc  vin 0  0.5",
+            "ecn    inn   vcmc  vin 0 -0.5",
+            "xcmp   vdd 0 inp inn clk q qb comp",
+            "cq     q     0     5f",
+            "cqb    qb    0     5f"], 2 * ramp + TCLK
+
+
+def write_values(path, values):
+    names = list(values)
+    path.write_text(" ".join(names) + "\n" + " ".join(f"{values[name]:.10e}" for name in names) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Block simulations
+# ----------------------------------------------------------------------------
+
+def simulate_dac(folder, vdd):
+    lines = [".control", 'echo "code vdiff" > dac.txt']
+    for code in range(model.CODES):
+        lines += code_lines(code, vdd)
+        lines += ["op", "let vx = v(outp) - v(outn)", f'echo "{code} $&vx" >> dac.txt']
+    (folder / "dac.txt").unlink(missing_ok=True)
+    run_ngspice(folder, "dac", deck("sndr DAC curve", lines + [".endc"],
+                                    ["spice/tia.spice", "benches/tia_fixture.sp"]))
+
+
+def simulate_tia_dc(folder, vdd, code):
+    lines = [".control"] + code_lines(code, vdd)
+    lines += ["dc ipd -200n 200n 4n", "let vdiff = v(outp) - v(outn)"] + wrdata("tia_dc.txt", ["vdiff"])
+    run_ngspice(folder, "tia_dc", deck("sndr TIA transfer", lines + [".endc"],
+                                       ["spice/tia.spice", "benches/tia_fixture.sp"]))
+
+
+def simulate_ota_dc(folder):
+    names = " ".join(DSM_CAPACITORS)
+    values = " ".join(f"$&{name}" for name in DSM_CAPACITORS)
+    lines = ota_dc_fixture() + capacitor_lines() + [".control", "dc vsw -1.6 1.6 20m"]
+    for k in (1, 2):
+        lines += [f"let vid{k} = v(sp{k}) - v(sn{k})", f"let vod{k} = v(op{k}) - v(on{k})"]
+    lines += wrdata("ota_dc.txt", ["vid1", "vod1", "vid2", "vod2"])
+    lines += ["ac lin 1 1meg 1meg"]
+    lines += [f"let {name} = imag(-i(vcap_{name})) / (2 * pi * 1meg)" for name in DSM_CAPACITORS]
+    lines += [f'echo "{names}" > caps.txt', f'echo "{values}" >> caps.txt', ".endc"]
+    (folder / "caps.txt").unlink(missing_ok=True)
+    run_ngspice(folder, "ota_dc", deck("sndr OTA transfer and capacitors", lines))
+
+
+def simulate_noise(folder, vdd, code):
+    """TIA with Cs1 to 20 MHz and integrator 1 to 1 GHz, at the noise temperature."""
+    lines = ota_noise_fixture() + [".control"] + code_lines(code, vdd)
+    lines += ["noise v(outp,outn) ipd dec 40 1 25meg", "setplot noise1"]
+    lines += wrdata("tia_noise.txt", ["onoise_spectrum", "inoise_spectrum"])
+    lines += ["noise v(tn,tp) vcmn dec 40 1 1.2g", "setplot noise3"]
+    lines += wrdata("ota_noise.txt", ["onoise_spectrum"]) + [".endc"]
+    run_ngspice(folder, "noise", deck("sndr noise at 85 C", lines,
+                                      ["spice/tia.spice", "benches/tia_fixture.sp"], temp=model.NOISE_TEMP))
+
+
+def simulate_comparator(folder):
+    lines, stop = comparator_fixture()
+    # At the default reltol of 1e-3, decisions within about 2 mV of the
+    # threshold came out at random, at time steps from 1 ns to 10 ns.
+    lines += [".options reltol=1e-5", ".control", "save v(clk) v(vin) v(q)", f"tran 10n {stop}",
+              "let clk = v(clk)", "let vin = v(vin)", "let q = v(q)"]
+    lines += wrdata("comp.txt", ["clk", "vin", "q"]) + [".endc"]
+    run_ngspice(folder, "comp", deck("sndr comparator threshold", lines))
+
+
+def simulate_sampling(folder, code):
+    lines, stop, windows = sampling_fixture(code)
+    nodes = ["xdsm.ph1e", "xdsm.a1p", "xdsm.b1p", "xdsm.a1n", "xdsm.b1n", "outp", "outn"]
+    lines += [".control", "save " + " ".join(f"v({node})" for node in nodes), f"tran 100n {stop}",
+              "let ph1e = v(xdsm.ph1e)",
+              "let vcs1 = v(xdsm.a1p) - v(xdsm.b1p) - v(xdsm.a1n) + v(xdsm.b1n)",
+              "let vtia = v(outp) - v(outn)"]
+    lines += wrdata("sampling.txt", ["ph1e", "vcs1", "vtia"]) + [".endc"]
+    write_values(folder / "sampling_setup.txt", windows)
+    run_ngspice(folder, "sampling", deck("sndr sampled gain", lines,
+                                         ["spice/tia.spice", "spice/dsm.spice"]))
+
+
+def simulate_blocks(folder):
+    """Every block table of the model, at the corner of this run."""
+    vdd = float(environment("SIGNOFF_VDD"))
+    temp = float(environment("SIGNOFF_TEMP"))
+    start = time.monotonic()
+
+    simulate_dac(folder, vdd)
+    dac = read_table(folder / "dac.txt")
+    code = int(dac["code"][np.argmin(np.abs(dac["vdiff"]))])
+    write_values(folder / "setup.txt", {"vdd": vdd, "temp": temp, "code": code})
+
+    simulate_tia_dc(folder, vdd, code)
+    simulate_ota_dc(folder)
+    simulate_noise(folder, vdd, code)
+    simulate_comparator(folder)
+    simulate_sampling(folder, code)
+    return time.monotonic() - start
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+def model_sndr(params, level_dbfs=LEVEL_DBFS, clocks=CLOCKS, seed=1, noise=True):
+    code = model.null_code(params)
+    signal_hz = model.coherent_frequency(SIGNAL_HZ, clocks, params.clock_hz)
+    currents = model.sine_currents(model.amplitude_at(level_dbfs), signal_hz, clocks, params.clock_hz)
+    channel = model.Channel(params, seed=seed, noise=noise)
+    peaks = [0.0, 0.0]
+    bits = np.empty(clocks, dtype=np.int8)
+    for n, current in enumerate(currents):
+        bits[n] = channel.step(float(current), code)
+        peaks[0] = max(peaks[0], abs(channel.y1))
+        peaks[1] = max(peaks[1], abs(channel.y2))
+    return model.sndr(bits, signal_hz, clock_hz=params.clock_hz), peaks
+
+
+def noise_pa(params, spectrum):
+    """In-band noise and distortion of a run, input-referred in pA rms."""
+    return math.sqrt(spectrum.noise) * model.bits_to_input(params) * 1e12
+
+
+def without(params, loss):
+    """The model with one loss taken out."""
+    changes = {
+        "ota_curve": dict(ota_curve1=None, ota_curve2=None),
+        "ota_gain": dict(ota_curve1=None, ota_curve2=None, ota_gain1=math.inf, ota_gain2=math.inf),
+        "comparator_offset": dict(comparator_offset=0.0),
+        "sampled_gain": dict(sampled_gain=1.0),
+        "tia_residual": dict(tia_residual=None),
+    }[loss]
+    return replace(params, **changes)
+
+
+def report(params, seed):
+    """Every figure of the model run at -6 dBFS, each on its own line."""
+    for name, figure in params.sources.items():
+        if name.endswith("_pa"):
+            continue
+        print(f"{name} = {figure:.6g}")
+    print("noise: estimates from .noise at 85 C and kT/C, because ngspice has no periodic noise "
+          "analysis and its devices are silent in transient")
+    for name in ("tia_noise_bench_pa", "tia_pa", "tia_alias_pa", "ktc_pa", "ota_pa"):
+        print(f"{name} = {params.sources[name]:.4g}")
+
+    quiet, _ = model_sndr(params, seed=seed, noise=False)
+    spectrum, peaks = model_sndr(params, seed=seed)
+    quant = noise_pa(params, quiet)
+    parts = [params.sources[name] for name in ("tia_pa", "tia_alias_pa", "ktc_pa", "ota_pa")] + [quant]
+    print(f"quant_pa = {quant:.4g}")
+    print(f"rss_pa = {math.sqrt(sum(part ** 2 for part in parts)):.4g}")
+    print(f"total_pa = {noise_pa(params, spectrum):.4g}")
+    print(f"sqnr_db = {quiet.sndr_db:.2f}")
+    print(f"y1_peak_v = {peaks[0]:.4g}")
+    print(f"y2_peak_v = {peaks[1]:.4g}")
+
+    # each loss of the loop, taken out alone
+    for loss in ("ota_curve", "ota_gain", "comparator_offset", "sampled_gain", "tia_residual"):
+        alone, _ = model_sndr(without(params, loss), seed=seed)
+        print(f"sndr_without_{loss}_db = {alone.sndr_db:.2f}")
+    for name in ("tia", "tia_alias", "ktc", "ota"):
+        alone, _ = model_sndr(params.without_noise(name), seed=seed)
+        print(f"sndr_without_{name}_noise_db = {alone.sndr_db:.2f}")
+    ideal, _ = model_sndr(params.without_errors(), seed=seed)
+    print(f"sqnr_ideal_loop_db = {ideal.sndr_db:.2f}")
+    return spectrum
+
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+
+def write_level_sweep(params, path, seed, levels=range(-80, 1, 5)):
+    rows = ["level_dbfs,sndr_db"]
+    for level in levels:
+        spectrum, _ = model_sndr(params, level_dbfs=level, seed=seed)
+        rows.append(f"{level},{spectrum.sndr_db:.3f}")
+        print(f"level {level:+4d} dBFS: sndr {spectrum.sndr_db:.2f} dB")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(rows) + "\n")
+
+
+def write_spectrum(params, path, seed):
+    """Power in each bin up to 32 kHz, against a full-scale input sine."""
+    spectrum, _ = model_sndr(params, seed=seed)
+    scale = model.bits_to_input(params) ** 2 / (model.FULL_SCALE_A ** 2 / 2)
+    keep = (spectrum.frequency > 0) & (spectrum.frequency <= 32e3)
+    rows = ["frequency_hz,psd_dbfs"]
+    rows += [f"{f:.4f},{10 * math.log10(max(p * scale, 1e-30)):.3f}"
+             for f, p in zip(spectrum.frequency[keep], spectrum.power[keep])]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(rows) + "\n")
+    print(f"spectrum: {keep.sum()} bins of {spectrum.frequency[1]:.4f} Hz, sndr {spectrum.sndr_db:.2f} dB")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="block simulations and the model's SNDR")
+    parser.add_argument("--tables", type=Path, help="run folder of an earlier sndr run, to skip the simulations")
+    parser.add_argument("--levels", type=Path, help="CSV of SNDR against input level")
+    parser.add_argument("--spectrum", type=Path, help="CSV of the output spectrum at -6 dBFS")
+    options = parser.parse_args()
+    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    start = time.monotonic()
+
+    if options.tables:
+        folder = options.tables
+    else:
+        folder = run_folder()
+        seconds = simulate_blocks(folder)
+        print(f"block_seconds = {seconds:.1f}")
+
+    params = model.params_from_tables(folder)
+    if options.levels or options.spectrum:
+        if options.levels:
+            write_level_sweep(params, options.levels, seed)
+        if options.spectrum:
+            write_spectrum(params, options.spectrum, seed)
+        return
+
+    print(f"seed = {seed}")
+    print(f"clocks = {CLOCKS}")
+    print(f"level_dbfs = {LEVEL_DBFS:g}")
+    print(f"amplitude_na = {model.amplitude_at(LEVEL_DBFS) * 1e9:.2f}")
+    print(f"signal_hz = {model.coherent_frequency(SIGNAL_HZ, CLOCKS):.4f}")
+    spectrum = report(params, seed)
+    print(f"sndr_db = {spectrum.sndr_db:.2f}")
+    print(f"bench_seconds = {time.monotonic() - start:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        sys.exit(f"sndr: {error}")

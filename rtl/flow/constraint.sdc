@@ -1,0 +1,24 @@
+# ============================================================================
+# constraint.sdc : 512 kHz modulator clock for the calibration logic
+# ============================================================================
+
+current_design isasigma_cal
+
+set clock_period 1953.125
+set io_fraction  0.2
+
+create_clock -name clk -period $clock_period [get_ports clk]
+
+# ----------------------------------------------------------------------------
+# Ports
+# ----------------------------------------------------------------------------
+
+set_input_delay  [expr {$clock_period * $io_fraction}] -clock clk [all_inputs -no_clocks]
+set_output_delay [expr {$clock_period * $io_fraction}] -clock clk [all_outputs]
+
+# ----------------------------------------------------------------------------
+# Derate
+# ----------------------------------------------------------------------------
+
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05

@@ -391,3 +391,589 @@ residual (2.371 nA, sample 18), and the worst reach of its mismatch runs was
 | Failure | Cause | Fix |
 |---|---|---|
 | Some dacspan samples of the extracted core took 4 minutes against 8 s | On about one draw in six, every point of a DC sweep fell back to gmin stepping from a converged neighbour. A 1 TOhm shunt on every node helped some draws and not others, and was not kept | dacspan steps 5 nA over the same range, and trim's null sweeps 1 nA, so a slow draw costs about 50 s |
+
+## 12. Model of errors and noise
+
+The model (python/isasigma/model.py) steps the channel once a clock. The TIA
+gives v = g_s (2 Rf I + r(I) - Vos(code)), where r(I) is the residual of the
+measured DC transfer from its straight line. Two delaying integrators
+follow, y1[n+1] from Cs1 v - Cd1 VDD s and y2[n+1] from Cs2 y1 - Cd2 VDD s,
+and the comparator decides on y2 against its offset. Each integrator step is
+solved from the charge balance of the transfer phase with the OTA's measured
+DC transfer,
+
+    Ci y' + (Cs + Cd + Ci) e(y') = Cs u - Cd VDD s + Ci y + Ci e(y)
+
+where e(y) is the differential input that holds the output at y. The leak of
+a finite gain, the soft limit of the output and the OTA offset all come out
+of that one table, and the output stops at the ends of the measured
+transfer. RST holds both integrators at zero, and a code change throws the
+TIA step that the calibration logic waits out. Seeded noise is added at v.
+
+### 12.1 Block simulations
+
+The sndr bench (benches/sndr.py) simulates each block at the corner with the
+corner's models and cells, writes its tables into the run folder and builds
+the model's parameters from them. The agree bench runs the same
+simulations. The table lists the source of each parameter.
+
+| Parameter | Simulation | Fixture |
+|---|---|---|
+| Vos(code) | DC operating point at 64 codes, zero input | TIA fixture of the noise and trim benches |
+| 2 Rf and r(I) | DC sweep of the input from -200 nA to +200 nA in 4 nA steps at the null code | the same |
+| g_s | transient of the TIA and the modulator from their DC point, 8 clocks at -100 nA and 12 at +100 nA | tia and dsm with ideal bias currents, clock from a source |
+| Cs1, Cd1, Ci1, Cs2, Cd2, Ci2 | AC run at 1 MHz of each MIM line of spice/dsm.spice, mean of the two sides | each capacitor alone on a source |
+| OTA transfers and gain | DC sweep of an output-setting source in a unity loop, 20 mV steps | CMFB banks open, vctl held where the charged banks put it |
+| comparator offset | transient with a ramp of +-5 mV up and back over 128 clocks, reltol 1e-5 | comp alone, clock from a source |
+| TIA noise | .noise at 85 C to 25 MHz, Cs1 attached, at the null code | TIA fixture |
+| OTA1 noise | .noise at 85 C to 1.2 GHz at the summing node | integrator 1 as in ph2, capacitors without switches |
+
+The noise figures are estimates from .noise and kT/C, because ngspice has no
+periodic noise analysis and its devices are silent in transient. The TIA
+output spectrum is folded at every multiple of 512 kHz up to 20 MHz into 0
+to 256 kHz. Cs1 and Cd1 each leave kT C of charge noise a side and a phase,
+so the variance of a sample at v is 4 kT (Cs1 + Cd1) / Cs1^2 at 85 C. The
+OTA's noise at the summing node at the end of ph2 is left on the b-plates of
+Cs1 and Cd1, so it is referred to v by (Cs1 + Cd1)/Cs1 and folded up to
+1.2 GHz. Integrator 2 and its OTA are left out, because integrator 1 shapes
+them.
+
+SNDR is taken over 65536 clocks with a periodic Hann window. The sine is
+coherent at bin 83 (648.4 Hz), so its second and third harmonics lie in the
+band. The signal owns its bin and two bins on each side. The band runs from
+bin 2 (15.6 Hz) to bin 256 (2 kHz), which leaves out DC and its window
+spread, and its noise is the mean of the other bins times the band's count
+of bins. The input is 100.24 nA (-6 dBFS) at the code whose offset lies
+nearest zero, with noise seed 1.
+
+### 12.2 SNDR at the three corners
+
+The table gives the figures of `signoff sim signoff/isasigma.toml sndr
+--corner CORNER --out build/model/sndr_CORNER -j 1`, run by `make
+model-records`. The noise components are referred to the input through
+g_s 2 Rf at the corner. The TIA row from .noise is the in-band input noise
+of the same run, comparable with the noise row of the specification.
+Quantisation is the in-band error of the same model without noise.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cs1, Cd1, Ci1 (pF) | 14.40, 1.280, 28.80 | 16.09, 1.438, 32.16 | 12.79, 1.131, 25.59 |
+| Cs2, Cd2, Ci2 (pF) | 2.000, 0.178, 4.000 | 2.243, 0.202, 4.479 | 1.769, 0.155, 3.545 |
+| FS (mV) | 160.0 | 144.8 | 175.1 |
+| Rf from the DC slope (kOhm) | 199.98 | 217.91 | 178.82 |
+| largest TIA residual within +-100 nA (uV) | 0.03 | 0.04 | 0.02 |
+| null code, its offset (mV) | 31, -0.721 | 31, -0.642 | 31, -0.373 |
+| DAC span Vos(63) - Vos(0) (mV) | 94.6 | 82.2 | 104.2 |
+| sampled gain g_s | 0.9965 | 0.9943 | 0.9971 |
+| OTA1 gain, swing | 62.7 dB, 0.83 V | 62.2 dB, 0.79 V | 62.7 dB, 0.91 V |
+| OTA2 gain, swing | 60.1 dB, 1.07 V | 59.0 dB, 1.01 V | 59.9 dB, 1.17 V |
+| integrator leak 1 - p, first and second (ppm) | 398, 540 | 424, 609 | 399, 546 |
+| comparator offset (mV) | 0.000 | 0.000 | 0.000 |
+| TIA in band from .noise (pA) | 10.63 | 9.98 | 11.55 |
+| TIA in band (pA) | 10.99 | 10.60 | 11.56 |
+| aliased TIA (pA) | 3.09 | 2.75 | 3.76 |
+| kT/C of Cs1 and Cd1 (pA) | 8.56 | 7.45 | 10.15 |
+| OTA1 (pA) | 69.67 | 64.57 | 77.55 |
+| quantisation (pA) | 7.39 | 5.32 | 8.00 |
+| total from the noisy run (pA) | 69.27 | 63.81 | 76.80 |
+| peak of y1, y2 (mV) | 168, 117 | 160, 113 | 175, 122 |
+| sndr_db | 60.19 | 60.91 | 59.30 |
+| without OTA1 noise (dB) | 73.39 | 74.13 | 72.34 |
+| real time of the bench (bench_seconds) | 56 s | 55 s | 58 s |
+
+The row of at least 70 dB is missed at every corner, by about 10 dB. Every
+loss of the loop was taken out of the model one at a time in the same runs,
+with the same noise. Without the OTA transfer curves (gain at zero only),
+without any OTA gain, without the comparator offset, with g_s = 1 and
+without the TIA residual, SNDR moved by at most 0.05 dB at any corner.
+Without the TIA noise, its aliases or kT/C it moved by at most 0.13 dB.
+Without the noise of OTA1 it rose by 13.0 to 13.2 dB. The components other
+than OTA1 agree with the plan's budget at ff_hot (TIA 11.6 against 11.65
+measured, aliases 3.8 against 3.6, kT/C 10.2 against 10.0, quantisation 8.0
+against 7.8 pA), and the model without OTA1 noise gives 72.3 dB there
+against the plan's 71.4 dB.
+
+### 12.3 Flicker noise of the first OTA
+
+OTA1 has 24.8 uV rms at its input between 10 Hz and 2 kHz at ff_hot and
+85 C, 2.73 uV/rtHz at 10 Hz and 395 nV/rtHz at 1 kHz, against about 2 uV
+that the plan's 5 pA allows. A .noise run of the OTA in a unity DC loop at
+ff_hot gave the device shares below, each in the band and referred to the
+input.
+
+| Devices | Kind | Each (uV rms) |
+|---|---|---|
+| xmcsp, xmcsn, CMFB sinks, 18/1 um | nfet_01v8, flicker | 15.36 |
+| xmsp, xmsn, fixed sinks, 6/1 um | nfet_01v8, flicker | 7.97 |
+| xm1, xm2, input pair, 240/0.5 um | pfet_01v8_lvt | 1.97 |
+| xmpsp, xmpsn, top sources, 60/1 um | pfet_01v8_lvt | 1.65 |
+| xmcp, xmcn, NMOS cascodes | nfet_01v8 | 1.08 |
+
+The folding sinks give 97 % of the noise power. A copy of the OTA with every
+NMOS device mirrored from IBIAS (xmb0, xmb1, xmb3, xmsp, xmsn) and both CMFB
+sinks scaled in W and L together gave 13.1 uV at twice and 7.4 uV at four
+times their length. Without the sinks, the pair, top sources and cascodes
+alone give 3.9 uV, which is 12 pA at the input at ff_hot, still above the
+plan's 5 pA. The OTA needs its flicker noise cut by about 20 dB, for
+example by chopping or correlated double sampling of integrator 1, or by
+long sinks together with a longer input pair and top sources. The OTA's sinks
+were then resized and integrator 1 chopped, and section 15 gives the
+result.
+
+### 12.4 Agreement with the transistors
+
+The agree bench runs the chain bench's deck (benches/chain.sp, with the
+corner's models and cells and its includes made absolute) and the model from
+the bench's own block simulations, with the same 24 clocks of reset, code
+32, 32 settling and 256 counted clocks at each input. The model runs without
+noise, because the transistor transient is silent, and edge m of the chain
+holds the model's bit of clock m - 1. The table gives `signoff sim
+signoff/isasigma.toml agree --corner tt --out /tmp/model/agree_tt2 -j 1`,
+which took 11 min 7 s on one core, 10 min 11 s of it in the chain run.
+
+| Input | Chain | Model | Difference |
+|---|---|---|---|
+| -100 nA | 0.3750 | 0.3750 | 0.0000 |
+| 0 | 0.4961 | 0.4961 | 0.0000 |
+| +100 nA | 0.6250 | 0.6211 | -0.0039 |
+
+density_diff is 0.0039 (one count in 256) against the limit of 0.02. An
+earlier run, whose sampled-gain windows were 8 clocks long, read 0.3711 at
+-100 nA and the same elsewhere.
+
+### 12.5 SNDR against level, spectrum and crossings
+
+`make model-records` runs the sndr bench at tt, ss_cold and ff_hot and then
+the model alone from each run's tables (`python3 benches/sndr.py --tables
+RUN --levels CSV`), over -80 to 0 dBFS in 5 dB steps. It writes
+build/model/sndr_level_CORNER.csv (level_dbfs, sndr_db) at each corner and
+build/model/spectrum_tt.csv (frequency_hz, psd_dbfs), and took 3 min 37 s.
+The table gives some of the levels.
+
+| Level (dBFS) | -80 | -60 | -40 | -20 | -10 | -5 | 0 |
+|---|---|---|---|---|---|---|---|
+| tt (dB) | -11.2 | 6.5 | 26.2 | 46.2 | 56.2 | 61.2 | 66.2 |
+| ss_cold (dB) | -10.9 | 7.2 | 26.9 | 46.9 | 56.9 | 61.9 | 66.8 |
+| ff_hot (dB) | -12.0 | 5.5 | 25.3 | 45.3 | 55.3 | 60.3 | 65.3 |
+
+SNDR rises by about 1 dB per dB over the whole range, as in a channel
+limited by a fixed noise. The spectrum holds the power in each 7.8125 Hz bin
+up to 32 kHz against a full-scale input sine, with the Hann window, so the
+sine's centre bin reads 1.8 dB below its level (-7.8 dBFS at -6 dBFS). The
+in-band floor is -94 dBFS a bin, no harmonic shows above it, and the shaped
+noise rises to -83 dBFS a bin at 5 to 10 kHz and -61 dBFS at 20 to 32 kHz.
+
+`make model-crossings CROSSINGS_JOBS=1` runs the sndr bench at the six
+corners of benches/crossings.toml and writes build/model/sndr_crossings.csv.
+It took 6 min 48 s, and the table gives its figures.
+
+| Corner | sndr_db | without OTA1 noise |
+|---|---|---|
+| ss_cold_typical_rc | 59.84 | 73.04 |
+| ff_hot_low_supply | 59.25 | 72.90 |
+| ss_cold_low_rc | 58.33 | 71.94 |
+| ff_hot_high_rc | 61.75 | 75.09 |
+| ff_cold | 58.79 | 71.72 |
+| ss_hot | 61.39 | 74.47 |
+
+### 12.6 Model fault
+
+tests/faults/cs1_tenth_area.patch draws both Cs1 capacitors 26.78 um square
+instead of 84.7 um. It applies with `patch -p1` to a copy of the tree, and
+the sndr bench in that copy (`signoff sim signoff/isasigma.toml sndr
+--corner CORNER -j 1`) measured Cs1 at 1.45 pF at tt. The table gives SNDR
+in dB with and without the fault.
+
+| Corner | Without the fault | With the fault | Without OTA1 noise, without and with the fault |
+|---|---|---|---|
+| tt | 60.19 | 53.73 | 73.39, 59.65 |
+| ss_cold | 60.91 | 55.25 | 74.13, 61.56 |
+| ff_hot | 59.30 | 52.91 | 72.34, 57.81 |
+
+The fault fails the sndr row at every corner, but so does the design without
+it, so the faults check of signoff cannot count it as caught until the noise
+of OTA1 is cut. The last column shows that it will be caught then, by 12 to
+15 dB.
+
+### 12.7 Held samples of the TIA output
+
+The sampled-gain run reads the voltage held on Cs1 once a clock. Most clocks
+lie within 0.1 mV of their window's mean, but single clocks stray further,
+and the rms deviation (held_spread_uv) was 235 uV at tt, 480 uV at ss_cold
+and 27 uV at ff_hot. A copy of the tt run with the modulator's inner nodes
+saved, held at -100 nA for 150 clocks, showed two effects. A step of about
+70 uV follows the previous bit, which acts as a change of FS of 0.02 % and
+is harmless. Once in about 130 clocks the TIA output is kicked twice as hard
+as usual at the start of ph1 (8 mV against 4 mV), its input moves by
+0.4 mV, and the held sample is 1.9 mV off, falling back over the next four
+clocks. The net area of such an event, about 0.5 mV clock, would give some
+10 pA in the band if the events came at random times. The one in the record
+was followed in the same clock by the largest step of integrator 1 (y1 from
+-60 mV to -158 mV). The path from the modulator to the TIA was not found,
+and the model does not carry it.
+
+### 12.8 Failures met
+
+The failures below were met while the model and its benches were built.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| A DC deck with the TIA and both OTA fixtures took 3 min 11 s at tt | Every point of the OTA sweep stepped gmin, and each step solved the TIA too | The OTA sweep and the TIA sweep are separate decks, the OTA sweep has 20 mV steps, and the OTA deck takes 10 s |
+| The OTA sweep read an output of zero at every input | The OTA deck had no supply source once it was split from the TIA fixture | vdd source in the OTA fixture |
+| Comparator decisions within about 2 mV of the threshold came out at random (offset 2.0 mV, zone 4.7 mV at tt) | The default reltol of 1e-3 resolves the latch's regeneration poorly, at time steps of 1 to 10 ns alike, and Gear integration did not help | reltol = 1e-5 in the comparator deck, which gives an offset of 0.000 mV and no mixed decisions |
+| The sampled-gain run from a supply ramp had not settled after 23 clocks | The TIA output swung to -985 mV during the ramp and took some 45 us to return | The run starts from the DC point at full supply |
+| Held samples drifted by 0.97 mV within a window at ff_hot_high_rc | Single clocks stray by up to 1.6 mV (section 12.7), and two of them fell in one half of an 8-clock window | Windows of 12 clocks, and the drift test compares the medians of their halves |
+| The TIA spectrum ended at 19.95 MHz, short of the fold | .noise with 40 points a decade stops at the last point below 20 MHz | .noise to 25 MHz |
+
+## 13. Calibration logic
+
+The sequencer isasigma_cal (rtl/isasigma_cal.sv) runs the
+successive-approximation search of the offset DAC code on the bitstream,
+clocked by the 512 kHz modulator clock. It is one module with one clock and
+an asynchronous reset on rst_n only. Every search is a chain of code
+applications. Each applies a code, raises hold (RST) for 4 clocks, waits 64
+clocks with bs ignored and then counts ones over a window of 1024 clocks, or
+4096 for the final count.
+
+### 13.1 Schedule
+
+The edge at which code takes its new value is edge 0 of an application.
+Hold is high after edges 0 to 3 and low from edge 4, the wait covers the
+bits sampled at edges 5 to 68, and the window counts the bits sampled at
+edges 69 to 1092. The last bit of a window is added to the count
+combinationally, so the decision and the next code fall on edge 1092 and
+the applications follow each other without a gap. A step therefore takes
+exactly 1092 clocks, and the final count 4164. The table gives the length of
+a whole calibration.
+
+| Search | Applications | Clocks | Time at 512 kHz |
+|---|---|---|---|
+| seventh step made | 7 steps and the final count | 11,808 | 23.1 ms |
+| seventh step skipped (c = 63) | 6 steps and the final count | 10,716 | 20.9 ms |
+
+The final code is applied with its hold and wait even when it equals the
+code last counted, so every search has the same shape.
+
+### 13.2 Registers
+
+The module holds 63 flip-flops, which the table lists.
+
+| Register | Bits | Reset | Function |
+|---|---|---|---|
+| code | 6 | 32 | DAC code, the trial during a search |
+| done, ok | 1, 1 | 0, 0 | search ended, final count within 23 of 2048 |
+| hold | 1 | 1 | RST of the modulator, set asynchronously by rst_n |
+| phase | 2 | hold | idle, hold, wait or count |
+| stage | 2 | apply | SAR step, seventh step, final count, or a code applied without a count |
+| timer | 12 | 3 | clocks left in the phase |
+| ones | 13 | 0 | ones counted in the window |
+| bit_index | 3 | 5 | bit under trial |
+| base | 6 | 0 | code c found so far |
+| held_count | 11 | 0 | count of the last trial |
+| held_upper | 1 | 0 | the held count belongs to c + 1 (last trial rejected) |
+| cal_seen | 1 | 0 | cal at the previous edge, for the rising-edge detector |
+
+The ones counter is 13 bits wide, so neither window can wrap it. A step
+compares the low 11 bits, which hold up to 1024, against 512 and stores them
+in held_count.
+
+### 13.3 Seventh step
+
+After six trials, held_count is the count of the last trial, c | 1. When
+that trial was kept it is the count of c, and the seventh step counts c + 1.
+When it was rejected it is the count of c + 1, and the seventh step counts
+c. A search that kept no trial ends in the second case with c = 0, so code 0
+is counted and never compared against an empty register. The code nearer
+512 is kept, c on a tie. The seventh step is skipped at c = 63.
+
+Ties at the seventh step are common. At 0 nA both tt and ss_cold count 514
+at code 31 and 510 at code 32, so the tie rule decides the code at zero
+pedestal.
+
+### 13.4 Reset and commands
+
+Hold is a flip-flop with asynchronous set, so it rises in the same time step
+as rst_n falls, before any clock edge. After the release hold falls at the
+fourth rising edge. The code stays at 32, and done and ok stay clear.
+
+A rising edge of cal starts a search from the first trial, also while a
+search runs. load writes code_in at the next edge, aborts any search and
+clears done and ok. If load and a rising edge of cal arrive at the same
+edge, load is obeyed. A cal that is already high when rst_n rises counts as
+a rising edge and starts a search at the first edge.
+
+### 13.5 Bench
+
+cal_bench (benches/cal_bench.py, with the cocotb tests in benches/cal_tb.py
+and the cases in tests/cases/cal_cases.toml) runs the RTL in Icarus 13
+through cocotb 2.1.0. The bench clocks the DUT from Python at 1953.125 ns
+and changes its inputs on the falling edge. After every rising edge it steps
+a model channel once with the code and hold that the DUT shows and drives
+the returned bit on bs. The channel of a case is created fresh at the edge
+that sees cal rise, so that edge and the model's own search
+(reference_calibration) start together. A case passes only if the DUT
+applies exactly the model's list of codes, at edges 0, 1092, 2184 and so on,
+holds each for exactly 4 clocks, and raises done on the clock at which the
+model's search ends with the same code and ok.
+
+The table lists the cases. The pedestals beyond the span lie outside the
+span of the model's nominal DAC curve (117 nA at tt, 84 nA at ss_cold,
+156 nA at ff_hot) as well as the transistors' span.
+
+| Case | What it covers |
+|---|---|
+| reset_unknown_inputs | rst_n low with every input at x for 8 clocks, then cal and load low, bs and code_in still x for 300 clocks after the release |
+| pedestals | 0, +-40 and +-75 nA, and +-125 nA (tt), +-100 nA (ss_cold) and +-165 nA (ff_hot), at each corner's supply, temperature and replica Rf |
+| ss_cold_minus_96 | every trial rejected, code 0 counted at the seventh step |
+| tie_at_step_7 | made-up stream of 516 ones at code 20 and 508 at code 21, falling 8 a code |
+| stuck_at_1, stuck_at_0 | end at code 63 and code 0 with ok clear |
+| band_high_inside, band_high_outside, band_low_inside, band_low_outside | made-up streams of one density at every code, final counts 2071, 2072, 2025 and 2024 |
+| load_mid_search, load_after_done | load at clock 2500 of a search and after a finished one |
+| cal_again_mid_search | cal rises again at clock 5000 |
+| reset_mid_search | rst_n falls between edges at clock 3900, hold checked in the same time step, released after 10 clocks, and a new search |
+
+Each case also checks that the model's own search shows what the case claims
+to cover (a tie, no trial kept, an end of the span, an edge of the ok band),
+so a case that stops covering it fails.
+
+`signoff sim signoff/isasigma.toml cal_bench --corner tt -j 1` gave
+failures = 0 and unknown_outputs = 0 (34 cases, 27 s). With the planted
+fault (tests/faults/cal_tie_keeps_upper.patch, a strict less-than at the
+seventh step) applied to a copy of the tree, the same command gave
+failures = 7. Those were the tie stream, both 0 nA pedestals at tt and
+ss_cold, the stuck-at-0 stream, both low band-edge streams and
+load_after_done, whose search runs at 0 nA at tt.
+
+### 13.6 Mutations of the RTL
+
+Each edit below was made to a copy of the RTL, and the bench was run outside
+signoff (`python3 benches/cal_bench.py` in the copy). The table gives the
+cases that caught it.
+
+| Edit | Cases failed |
+|---|---|
+| tie keeps c + 1 | 5 (7 with the band-edge cases) |
+| final window of 1024 clocks | 28 |
+| 10-bit step count | 1 (stuck_at_1) |
+| hold reset to 0 | 2 (both reset cases) |
+| hold of 3 clocks | 30 |
+| wait of 63 clocks | 28 |
+| held count kept only when the trial was kept | 5 |
+| seventh step made at c = 63 | 4 |
+| ok band widened to 2024 | 1 (band_low_outside) |
+| ok band narrowed to 2070 | 1 (band_high_inside) |
+| load leaves done set | 1 (load_after_done) |
+| cal ignored while a search runs | 1 (cal_again_mid_search) |
+| synchronous reset | 2, with unknown_outputs = 9 |
+| cal obeyed before load at the same edge | none |
+
+No case drives load and a rising edge of cal at the same edge, so the
+precedence of load is not checked by the bench.
+
+### 13.7 Flow
+
+cal_flow (benches/cal_flow.py, with rtl/flow/config.mk and
+rtl/flow/constraint.sdc) runs the stock ORFS flow on sky130hd at 1953.125 ns
+with the slow and fast Liberty of the channel's ss_cold and ff_hot corners
+(ss_n40C_1v60 and ff_100C_1v95), a hold margin of 0.1 ns and a 5 % derate
+(set_timing_derate -early 0.95 and -late 1.05), which the flow carries into
+6_final.sdc. Inputs and outputs have 20 % of the period as external delay.
+Every output lands in the run folder. The table gives the result of
+`signoff sim signoff/isasigma.toml cal_flow --corner tt -j 1` on two cores.
+
+| Figure | Value |
+|---|---|
+| slack_ns, worst of setup and hold at both corners | 0.2966 ns (hold, fast corner) |
+| worst setup slack | 1549.6 ns (slow corner) |
+| violations, routing DRC and antenna nets | 0 |
+| standard cells, including 140 tap cells | 691 |
+| area of the standard cells | 5237.5 um2 |
+| core area | 10935.5 um2 (40 % utilisation) |
+| run time | 167 s (2 min 48 s under signoff) |
+
+The worst slack in the final metrics was checked against an OpenROAD session
+that loaded 6_final.odb with the SPEF at each corner. Setup was 1549.60 ns
+slow and 1559.29 ns fast, hold 0.89 ns slow and 0.30 ns fast, so the metric
+is the worst over both corners. The netlist holds no tie cell, so the
+padding of conb_1 at each legalisation does not act on this design.
+
+### 13.8 Failures met
+
+The table lists the failures met while the bench was built.
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| A copy of the RTL with the ok band widened by one count (2024 to 2071) passed all 30 cases of the first bench | mutation run, `python3 benches/cal_bench.py` in a copy | No model pedestal ends with a final count at an edge of the band | Four made-up streams of one density at every code end at code 63 or code 0 with final counts of exactly 2071, 2072, 2025 and 2024 |
+| At ff_hot, +-150 nA lies just beyond the transistors' span (146 nA) but inside the model's span of 156 nA, and the model's search trimmed it (code 62 and code 1, ok set) | reference_calibration on the nominal model at ff_hot, called from python3 | The model's nominal DAC curve and the transistors differ in span, 84 nA against 94 nA at ss_cold and 156 nA against 146 nA at ff_hot | The cases beyond the span sit at +-125, +-100 and +-165 nA, beyond both |
+
+At ss_cold the model's span is 84 nA, so the -96 nA case ends at code 0 with
+a final count of 1971 and ok clear, while a hand calculation leaves 1.9 nA
+at code 0 on the transistors (design review, finding 18). The case still
+covers its point, because every trial is rejected and code 0 is counted at
+the seventh step.
+
+## 14. Datasheet plots
+
+The datasheet's plots are written by doc/datasheet_plots.py, which `make
+datasheet` runs after `make layout-png`. It runs each bench it needs with
+`signoff sim signoff/isasigma.toml BENCH --corner CORNER --samples 0 --out
+build/datasheet/BENCH_CORNER -j 1`, two runs at a time, and reads the tables
+that the benches write in their run folders. Each plot is a 640 x 400 PNG
+under doc/plots/, and the script prints the command and run folder behind
+every plot. A failed run, or a table that is missing or garbled, stops the
+script with a non-zero exit that names the log or the file. The SNDR and
+spectrum plots read the model's CSV records under build/model/, which are
+checked before any bench is started. The plots and their sources are listed
+below.
+
+| Plot | Bench or record | Corners | Table read |
+|---|---|---|---|
+| dac_transfer.png | trim, dacspan | tt, ss_cold, ff_hot | dac_curve.txt, dacspan_code0.txt |
+| input_noise.png | noise (85 C) | tt, ff_hot | noise_code0.txt, noise_code31.txt, noise_code63.txt |
+| tia_loop.png | tia_loop | tt, ss_cold, ff_hot | loop_dm_c31_cs1.txt |
+| sndr_level.png | model record | tt, ss_cold, ff_hot | sndr_level_CORNER.csv |
+| output_spectrum.png | model record | tt | spectrum_tt.csv |
+
+The input-referred DAC offset is Vos divided by the corner's transimpedance
+2 Rf, taken as the least-squares slope of the dacspan bench's code-0 sweep
+(-250 nA to +250 nA). The slope includes the finite loop gain, which is the
+factor that refers Vos to the input, and the chain bench's resistor replica
+would need a 20-minute run per corner. The trim bench's own slope at code 32
+agreed with it to 0.1 kOhm at every corner.
+
+### 14.1 Figures read off the plots
+
+The figures below come from `make datasheet DATASHEET_PLOTS="dac_transfer
+input_noise tia_loop"`, which made every bench run of the first three plots
+(1 min 11 s on two cores).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Vos at code 0 and 63 | -47.32 / +47.32 mV | -41.10 / +41.10 mV | -52.09 / +52.09 mV |
+| 2 Rf, dacspan slope | 399.9 kOhm | 435.8 kOhm | 357.6 kOhm |
+| DAC span at the input | -118.3 to +118.3 nA | -94.3 to +94.3 nA | -145.7 to +145.7 nA |
+| loop crossover, code 31, Cs1 attached | 159.4 kHz | 172.5 kHz | 152.7 kHz |
+| phase margin, code 31, Cs1 attached | 79.7 deg | 82.1 deg | 76.5 deg |
+| input noise density at 1 kHz, 85 C, code 31 | 0.229 pA/rtHz | not plotted | 0.248 pA/rtHz |
+
+The span at the input matches the dacspan bench's null currents (reach
+118.3, 94.3 and 145.7 nA). The DAC curve follows the logarithm of the width
+ratio of the input pair, so its steps are larger at the ends than at
+mid-code (1.67 mV against 1.40 mV at tt). At ff_hot the step from code 31 to
+32, where the MSB changes, is 0.75 mV against 1.74 mV on either side, which
+is 2.1 nA at the input. Codes 0 and 63 give the same noise density
+(0.250 pA/rtHz at 1 kHz at ff_hot). Code 31 is up to 5 % lower below
+100 Hz, where flicker noise rises. The density at 10 Hz is 0.60 pA/rtHz at
+ff_hot and falls to 0.245 pA/rtHz at 2 kHz.
+
+### 14.2 Failures met
+
+The failures below were met while the plots were built.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| dacspan alone took 8 min 16 s at tt (`signoff sim signoff/isasigma.toml dacspan --corner tt --out /tmp/plots/dacspan_tt -j 1`) | `signoff sim` also runs the 30 mismatch samples of every row that has samples at tt (pedestal_range_mismatch, residual_mismatch) | The plots show nominal devices only, so the script passes `--samples 0`, and a trim run takes about 30 s |
+| The noise spectrum could not be read by its vector name | After a noise analysis ngspice leaves the integrated plot (inoise_total) current | The noise bench calls `setplot previous` after each `print in_rms_pa` and writes inoise_spectrum with wrdata, first tried on a two-resistor deck |
+| A run of `make datasheet` in a copy of the tree stopped at the trim bench with "trim: cocotb is not installed" | The trim bench runs the calibration logic through cocotb, and `python3 benches/trim.py` takes the first python3 on PATH | The target is run with the project's venv (build/venv/bin) first on PATH, as in CI |
+
+The edit of the noise bench left the printed in_rms_pa lines and their order
+unchanged. At ff_hot (85 C) they read 11.648241476, 11.540843115 and
+11.648226391 pA both before and after it (`signoff sim
+signoff/isasigma.toml noise --corner ff_hot --out
+/tmp/plots/noise_ff_hot_before -j 1`, then `_after`), and
+signoff/tia_amp.toml still gives 11.648 pA on the extracted core. The
+trapezoidal integral of the written spectra gives 11.650, 11.542 and
+11.650 pA.
+
+### 14.3 Open items
+
+The noise sweep `dec 20 10 2k` ends at 1995 Hz, the last logarithmic point
+below 2 kHz. It leaves out 5 Hz of the band, about 0.06 % of the rms
+figure.
+
+MODEL_RECORDS in the Makefile is empty, so `make datasheet` does not make
+the model's records itself and stops before any bench runs if they are
+missing. They are made by `make model-records` (section 12.5).
+
+## 15. Chopped first integrator
+
+The first SNDR runs (section 12.2) missed the 70 dB row by about 10 dB at
+every corner, because of OTA1's noise. Its in-band share was flicker noise
+of the folding sinks, and its folded share came from their channel noise,
+which a .noise run with each device's share listed (100 kHz to 1.2 GHz at
+the summing node, ff_hot) put at 71 % of the wideband power. The table
+gives OTA1's noise referred to the input at ff_hot for copies of the OTA,
+folded as the model folds it, and the same with the OTA chopped at half
+the clock rate. The runs used the OTA noise fixture of the sndr bench with
+the cells of a sndr run at ff_hot.
+
+| OTA copy | Folded (pA) | Chopped (pA) |
+|---|---|---|
+| as first drawn, sinks W/L 6 and 18 at L = 1 um | 77.25 | 17.32 |
+| sinks and mirror 4 times longer, W/L kept | 26.42 | 13.96 |
+| sinks and mirror 8 times longer, W/L kept | 20.31 | 13.67 |
+| sinks and mirror 4 times longer, W/L a sixth | 27.34 | 10.12 |
+| sinks and mirror 8 times longer, W/L a sixth | 22.32 | 9.91 |
+| the last with a 480/1 um input pair | 20.16 | 9.74 |
+
+Longer sinks alone leave the flicker of the pair, top sources and cascodes
+(3.9 uV, 12 pA), and chopping alone leaves the folded channel noise of the
+sinks (17 pA). About 11 pA is what 70 dB allows at ff_hot with a margin, so
+both were done. Raising the folding node to take the sinks out of triode
+made the chopped figure worse (10.1 to 12.4 pA), because their gm rises.
+
+The changes are these:
+- spice/ota.spice: the NMOS mirror and both sinks are 4 um long with W/L of
+  1 to 3 (4/4, 12/4 and 2/4 um), so they run at a large overdrive. Both
+  OTAs use it.
+- spice/dsm.spice: a chopper of transmission gates sits on OTA1's inputs and
+  outputs. A toggle flip-flop clocked by ph1 swaps both at the start of every
+  ph1, while Ci1 holds the state, through a break-before-make pair, so o1p
+  and o1n are never shorted. RST clears the flip-flop.
+- python/isasigma/model.py: the sampled density of OTA1's noise is mirrored
+  about a quarter of the clock rate (the function chopped), which is what a
+  sign change on alternate clocks does to it. A test generates a seeded
+  noise, chops it and finds the predicted in-band power.
+
+The figures below come from `signoff sim signoff/isasigma.toml BENCH --corner
+CORNER -j 1` after the change.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sndr_db | 72.41 | 73.43 | 71.10 |
+| OTA1 noise (pA) | 8.68 | 7.73 | 10.16 |
+| total noise (pA) | 16.97 | 15.08 | 19.71 |
+| OTA1 DC gain (dB) | 58.7 | 60.0 | 56.6 |
+| integrator 1 leak (ppm) | 634 | 544 | 802 |
+| integrator_pm (deg) | 99.1 | 103.7 | 93.7 |
+| integrator_cm_pm (deg) | 88.6 | 84.8 | 88.5 |
+| chain density error | 0.0039 | 0.0135 | 0.0121 |
+| chain power (mW) | 0.703 | 0.628 | 0.808 |
+| chain VCM ripple (mV) | 36.7 | 65.9 | 34.8 |
+| codestep recover_clocks, worst step | 25 | 6 | 6 |
+| codestep recover_clocks_no_reset | 0 | 5 | 64 |
+
+The agree bench at tt gave density_diff = 0.0039 (chain 0.3750, 0.4961 and
+0.6250, model 0.3750, 0.5000 and 0.6211). The chain's density errors are
+those of the first cut to the fourth digit.
+
+Three figures moved and were looked at in the saved waveforms:
+- VCM ripple rose by a third to a half. The chain's VCM trace at ss_cold
+  shows the same short dips at the phase edges as before (section 10), about
+  4 mV at 10 ns after the rising edge of CLK and back within 40 ns, so no
+  sampling edge sees it. No density moved.
+- recover_clocks of the 63 to 31 step at tt is 25 clocks, against 4 before.
+  Integrator 2's samples after the reset pulse follow the idle pattern of
+  code 31 at once, a slow limit cycle of about 27 clocks whose extreme
+  (99.5 mV) is outside the 24-clock steady window (-84.9 to +64.0 mV). The
+  count measures the window, not an overload. The row (at most 32) holds.
+- OTA1's DC gain fell by about 4 to 6 dB, because the sinks sit at the edge
+  of triode. The leak stays under 0.1 %, and the model run without the
+  OTA's measured transfer moved SNDR by under 0.4 dB.
+
+With the planted model fault (Cs1 at a tenth of its area) applied to a copy
+of the tree, the sndr bench at ff_hot gave 57.97 dB.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| sndr 59.3 to 60.9 dB at the three corners | Flicker and channel noise of OTA1's folding sinks, at W/L of 6 to 18 and L = 1 um, sampled by integrator 1 | Sinks at a large overdrive and 4 um long, integrator 1 chopped at half the clock rate |

@@ -1,0 +1,366 @@
+<!-- ======================================================================
+     datasheet.md : Isasigma channel datasheet
+     ====================================================================== -->
+
+# Isasigma photodiode-to-bitstream channel
+
+## 1. Description and block diagram
+
+Isasigma converts the current of an optical dust sensor's photodiode into a
+1-bit stream for a microcontroller, on SKY130 at 1.8 V. A fully differential
+transimpedance amplifier (TIA) turns the photodiode current into a voltage,
+and a second-order switched-capacitor delta-sigma modulator samples it at
+512 kHz. The microcontroller decimates the stream by 128 to a 2 kHz band.
+
+The DC pedestal that the light source throws on the photodiode is cancelled
+inside the TIA amplifier. Its lvt input array is made asymmetric by six
+binary-weighted pairs of segments, so the amplifier has a programmable input
+offset Vos(code). Because the photodiode is open at DC, the feedback network
+follows that offset with unity gain, and an offset equal to the pedestal
+times both feedback resistors nulls the output. No current is injected at
+the input node, so the cancellation adds no shot noise. A calibration
+sequencer in SystemVerilog searches the code with the light source on and
+the chamber clean.
+
+```
+             Rf 200k, Cf 20p
+            +-----/\/\-----+
+   IINP ----| INP     OUTN |--+--------------+
+     PD 50p |   tia_amp    |  Co 50p          | dsm: integ 1 -> integ 2 -> comp --> BS
+   IINN ----| INN     OUTP |--+--------------+      feedback Cd1 to the rails
+            +-----/\/\-----+                     clkgen <-- CLK 512 kHz
+   D5..D0 --> offset DAC in the input array        RST --> shorts Ci1 and Ci2
+   bias: IBTIA, IBOTA1, IBOTA2, VCM = VDD/2 --> tia, dsm
+
+   BS --> isasigma_cal (SAR search, 1024 clocks a step) --> code, done, ok, hold = RST
+```
+
+The analog channel is one SPICE subcircuit a block (spice/). The TIA core
+tia_amp is drawn (layout/tia_amp.py) and is simulated extracted in every
+bench. The calibration sequencer is rtl/isasigma_cal.sv.
+
+## 2. Ports
+
+The analog top cell isasigma (spice/isasigma.spice) has the ports below.
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| IINP, IINN | input | photodiode anode and cathode, 50 pF between them |
+| CLK | input | modulator clock, 512 kHz |
+| RST | input | high shorts both integrating capacitors, driven by the sequencer's hold |
+| D0 to D5 | input | offset DAC code, D0 the LSB, driven by the sequencer's code |
+| BS | output | bitstream, valid at the rising edge of CLK |
+
+The calibration sequencer isasigma_cal (rtl/isasigma_cal.sv) is clocked by
+CLK and has the ports below. cal and load are synchronous to clk.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | input | 1 | modulator clock |
+| rst_n | input | 1 | asynchronous reset, active low |
+| cal | input | 1 | a rising edge starts a search |
+| bs | input | 1 | bitstream, sampled at the rising edge |
+| code_in | input | 6 | code written by load |
+| load | input | 1 | writes code_in without a search |
+| code | output | 6 | DAC code, to D5..D0 |
+| done | output | 1 | a search has ended |
+| ok | output | 1 | the final residual is within range |
+| hold | output | 1 | modulator reset, to RST |
+
+## 3. Operating conditions
+
+The channel is specified and signed off over the conditions below.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -40 | 27 | 85 | C |
+| Clock frequency | | 512 | | kHz |
+| Photodiode capacitance | | 50 | | pF |
+| Input full scale, differential | | ±200 | | nA |
+| Pedestal cancelled by the DAC | ±75 | | | nA |
+
+Every row is judged at the three named corners below, and dBFS refers to the
+input full scale of ±200 nA.
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.80 V | 27 C | typical |
+| ss_cold | slow | 1.62 V | -40 C | high |
+| ff_hot | fast | 1.98 V | 85 C | low |
+
+## 4. Electrical characteristics
+
+The table gives every row of the specification and the project's own rows
+at the three corners. The source is the model, schematic blocks alone, or
+the TIA core extracted from its layout with the schematic feedback network,
+modulator and bias block around it (extracted core). A blank cell is a
+corner at which the row is not judged.
+
+| Parameter | Row | Limit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| SNDR at -6 dBFS, 2 kHz band (dB) | sndr | ≥ 70 | {{TBD}} | {{TBD}} | {{TBD}} | model |
+| SNDR at -6 dBFS, stretch goal that gates nothing (dB) | sndr_stretch | ≥ 74 | {{TBD}} | {{TBD}} | {{TBD}} | model |
+| Input noise, 10 Hz to 2 kHz at 85 C, worst of codes 0, 31 and 63 (pA rms) | noise | ≤ 14 | 10.71 | 10.04 | 11.65 | extracted core |
+| Pedestal cancelled by the full code span, untrimmed (nA) | pedestal_range | ≥ 75 | 118.3 | 94.3 | 145.7 | extracted core |
+| Pedestal range, worst of 30 mismatch samples (nA) | pedestal_range_mismatch | ≥ 75 | 116.1 | 92.2 | 143.4 | extracted core |
+| Residual offset at the searched code, worst of five pedestals (nA) | residual | ≤ 6 | 1.80 | 1.47 | 1.69 | extracted core |
+| TIA loop phase margin, worst of codes 0, 31 and 63 with and without Cs1 (deg) | tia_pm | ≥ 55 | 79.7 | 82.1 | 76.4 | extracted core |
+| Power, whole channel running (mW) | power | ≤ 1.1 at tt | {{TBD}} | ({{TBD}}) | ({{TBD}}) | extracted core |
+| Density error against the design transfer, typical | function_tt | ≤ 0.02 | {{TBD}} | | | extracted core |
+| Density error against the design transfer | function | ≤ 0.05 | {{TBD}} | {{TBD}} | {{TBD}} | extracted core |
+| Model against transistors, density over 256 clocks at three DC inputs | agreement | ≤ 0.02 | {{TBD}} | | | model and extracted core |
+| TIA common-mode loop phase margin (deg) | tia_cm_pm | ≥ 45 | 68.3 | 74.6 | 64.1 | extracted core |
+| Integrator OTA phase margin in the transfer phase, worse of two (deg) | integrator_pm | ≥ 45 | {{TBD}} | {{TBD}} | {{TBD}} | schematic |
+| Integrator common-mode loop phase margin, worse of two (deg) | integrator_cm_pm | ≥ 45 | {{TBD}} | {{TBD}} | {{TBD}} | schematic |
+| Bias current 50 us after the supply ramp over its started value, four supply cases | startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
+| Calibration logic, bench failures | cal_bench | 0 | 0 | | | RTL against the model |
+| Calibration logic, outputs unknown after reset | cal_reset | 0 | 0 | | | RTL |
+| Calibration logic, worst setup and hold slack at slow and fast corners (ns) | cal_slack | ≥ 0 | 0.2966 | | | routed sky130hd netlist |
+| Calibration logic, routing and DRC violations | cal_violations | 0 | 0 | | | routed sky130hd netlist |
+| Recovery after a code change with the reset pulse, worst of three steps (clocks) | codestep_recovery (project row) | ≤ 32 | {{TBD}} | {{TBD}} | {{TBD}} | extracted core |
+| Residual offset, worst of 30 mismatch samples (nA) | residual_mismatch (project row) | ≤ 6 | 2.37 | | | extracted core |
+
+The figures come from the clean-clone CI run named in the README (`.ci/run`,
+which runs `make check`). The calibration logic was not built at that run,
+so its four rows come from `signoff sim signoff/isasigma.toml cal_bench
+--corner tt -j 1` and `signoff sim signoff/isasigma.toml cal_flow --corner
+tt -j 1`. These rows are judged once, because the bench runs the model at
+every corner as its own cases and the flow times its own slow and fast
+Liberty corners.
+
+Power at ss_cold and ff_hot, in parentheses, is printed and held to no
+limit. The density error is the largest difference between the ones density
+over 256 clocks and the transfer of section 5 at -100, 0 and +100 nA and
+code 32. That transfer takes the nominal Rf of 200 kOhm, so at ss_cold and
+ff_hot the error includes the resistor corner as a gain error. The corner
+crossings beyond the three corners are given in the Isasigma design notes,
+section 10.
+
+The plots in sections 5, 8 and 9 are made by `make datasheet`
+(doc/datasheet_plots.py), which runs each bench it plots with `signoff sim
+signoff/isasigma.toml BENCH --corner CORNER --samples 0 --out
+build/datasheet/BENCH_CORNER -j 1` and reads the model's records written by
+`make model-records`.
+
+## 5. Transfer
+
+The ones density of BS follows
+
+    d = 1/2 + (2 Rf I - Vos(code)) / (2 FS)
+    FS = (Cd1/Cs1) VDD = 0.0889 VDD
+
+where I is the differential current into IINP, Rf is the feedback resistor
+of each side and Vos(code) is the input offset of the DAC. The feedback
+capacitors Cd1 switch between the rails, so FS and with it the whole
+transfer scale with the supply (ratiometric). A full-scale input of ±200 nA
+gives ±80 mV at the TIA output and moves d from 0.25 to 0.75 at tt. The
+table gives FS and the current of one count in 1024 clocks at each corner,
+with the resistance of the corner's resistor model.
+
+| Corner | VDD | FS | Rf | One count in 1024 clocks |
+|---|---|---|---|---|
+| tt | 1.80 V | 160 mV | 200 kOhm | 0.78 nA |
+| ss_cold | 1.62 V | 144 mV | 221 kOhm | 0.64 nA |
+| ff_hot | 1.98 V | 176 mV | 176 kOhm | 0.98 nA |
+
+A pedestal I is nulled at the code whose offset equals 2 Rf I. Vos rises
+with the code and follows the logarithm of the width ratio of the two sides
+of the input array, so its steps are larger at the ends than at mid-code
+(1.67 mV against 1.40 mV at tt). The MSB transition is the exception at
+ff_hot, where the step from code 31 to 32 is 0.75 mV against 1.74 mV on
+either side, or 2.1 nA at the input. The table gives the end points of the
+DAC transfer, referred to the input through the slope 2 Rf of the dacspan
+bench's code-0 sweep.
+
+| Corner | Vos at codes 0 and 63 | 2 Rf | Span at the input |
+|---|---|---|---|
+| tt | ±47.32 mV | 399.9 kOhm | ±118.3 nA |
+| ss_cold | ±41.10 mV | 435.8 kOhm | ±94.3 nA |
+| ff_hot | ±52.09 mV | 357.6 kOhm | ±145.7 nA |
+
+These figures come from `make datasheet DATASHEET_PLOTS="dac_transfer
+input_noise tia_loop"`, which ran the trim and dacspan benches at each
+corner.
+
+![Offset DAC transfer referred to the input at tt, ss_cold and ff_hot](plots/dac_transfer.png)
+
+## 6. Calibration sequence and timing
+
+The sequencer isasigma_cal finds the DAC code that nulls the pedestal by a
+successive-approximation search on the bitstream. The host must:
+
+1. turn the light source on with the chamber clean, and keep both so until
+   the search ends,
+2. raise cal,
+3. wait for done,
+4. read code and ok.
+
+The code stays on D5..D0 after the search. Every code that the sequencer
+applies, in a search or by load, is followed by a reset of the modulator and
+a wait. The table gives one application, counted in rising edges of clk
+from the edge at which code changes (edge 0).
+
+| Phase | Edges | Length |
+|---|---|---|
+| hold (RST) high | set at edge 0, cleared at edge 4 | 4 clocks |
+| wait, bs ignored | bits sampled at edges 5 to 68 | 64 clocks |
+| count | bits sampled at edges 69 to 1092 | 1024 clocks |
+| final count | bits sampled at edges 69 to 4164 | 4096 clocks |
+
+The decision and the next code fall on the last counting edge, so a search
+step takes exactly 1092 clocks and the final count 4164. A trial is kept
+when it counts more than 512 ones. After six steps the sequencer holds the
+count of either c or c + 1, and a seventh step counts the other. It keeps
+the code whose count lies nearer 512, c on a tie. The seventh step is
+skipped at c = 63. At zero pedestal codes 31 and 32 tie at tt and ss_cold
+(514 and 510 ones), so the tie rule sets the code there. The table gives the
+length of a calibration.
+
+| Search | Applications | Clocks | Time at 512 kHz |
+|---|---|---|---|
+| seventh step made | 7 steps and the final count | 11,808 | 23.1 ms |
+| seventh step skipped (c = 63) | 6 steps and the final count | 10,716 | 20.9 ms |
+
+ok is set when the final count lies within 23 of 2048. The count alone
+decides, so a pedestal beyond the span ends at code 0 or 63 with ok clear,
+and so does a stream stuck at 0 or 1. The table gives the ok window referred
+to the input.
+
+| Corner | ok window |
+|---|---|
+| tt | ±4.5 nA |
+| ss_cold | ±3.7 nA |
+| ff_hot | ±5.6 nA |
+
+The table gives the response to reset and to the commands.
+
+| Event | Response |
+|---|---|
+| rst_n low | hold rises at once, before any clock edge. code returns to 32, done and ok clear |
+| rst_n rises | hold falls at the fourth rising edge. A cal already high counts as a rising edge |
+| rising edge of cal | a search starts from the first trial, also while a search runs |
+| load | code_in is applied at the next edge with hold and wait, any search is aborted, done and ok clear |
+| load with a rising edge of cal | load is obeyed |
+
+The precedence of load over cal at the same edge is not checked by the
+calibration bench. The bench and the flow are described in the Isasigma
+design notes, section 13.
+
+## 7. Start-up and RST
+
+RST shorts both integrating capacitors (Ci1 and Ci2) through low-threshold
+transmission gates, so the modulator restarts from zero state when it
+falls. hold is high while rst_n is low, so the power-up reset of the host
+holds the modulator until the TIA has settled, and hold falls 4 clocks after
+rst_n rises. Without RST, a current present at power-up overloaded the
+loop, and the first counting window of the chain bench at ss_cold read
+0.3320 against 0.3611 (Isasigma design notes, section 8).
+
+rst_n must stay low until the TIA has settled. At ss_cold the TIA output was
+within 2 mV of its final value 50 us after the start of a 10 us supply
+ramp. The chain bench starts the clock at 12 us and releases RST 24 clocks
+later (58.9 us).
+
+The sequencer raises hold for 4 clocks after every code change and then
+ignores 64 clocks of the stream. The codestep bench runs the whole channel
+at zero input and steps the code with a reset pulse of 4 clocks after each
+change. Recovery counts the clocks from the change until the differential
+output of integrator 2 stays inside its settled range at the new code, and a
+clock still in reset never counts as recovered. The table gives the
+recovery at each corner.
+
+| Corner | 0 to 32 | 63 to 31 | 31 to 32 | 0 to 32 without reset |
+|---|---|---|---|---|
+| tt | {{TBD}} | {{TBD}} | {{TBD}} | {{TBD}} |
+| ss_cold | {{TBD}} | {{TBD}} | {{TBD}} | {{TBD}} |
+| ff_hot | {{TBD}} | {{TBD}} | {{TBD}} | {{TBD}} |
+
+The bias block starts from any of the supply cases of the startup bench:
+ramps of 1 us, 100 us and 1 ms, and a supply that falls to 0 V in 10 us,
+stays there for 20 us and rises again in 10 us after a first start. The
+bias current 50 us after each ramp was 1.00 of its started value at tt,
+ss_cold and ff_hot in every case (`signoff sim signoff/isasigma.toml startup
+--corner CORNER -j 1`, and the CI run). The start-up kick re-arms on a dip,
+because its node falls with the rail through the drain junction of its
+device in the n-well on VDD. The layout of the bias block must keep that
+device there.
+
+## 8. Noise
+
+The table gives the noise sources of the channel at each corner, referred to
+the input in the 2 kHz band at 85 C. These figures are estimates from .noise
+and kT/C, because ngspice has no periodic noise analysis and its devices are
+silent in transient. They come from `signoff sim signoff/isasigma.toml sndr
+--corner CORNER --out build/model/sndr_CORNER -j 1` (run by `make
+model-records`). The total is the in-band noise of the model run with every
+source in place, and SNDR is taken at -6 dBFS.
+
+| Corner | TIA (pA) | Aliased TIA (pA) | kT/C of Cs1 and Cd1 (pA) | OTA1 (pA) | Quantisation (pA) | Total (pA) | SNDR (dB) |
+|---|---|---|---|---|---|---|---|
+| tt | 10.99 | 3.09 | 8.56 | {{TBD}} | 7.39 | {{TBD}} | {{TBD}} |
+| ss_cold | 10.60 | 2.75 | 7.45 | {{TBD}} | 5.32 | {{TBD}} | {{TBD}} |
+| ff_hot | 11.56 | 3.76 | 10.15 | {{TBD}} | 8.00 | {{TBD}} | {{TBD}} |
+
+The TIA column is referred to the input through the sampled gain and the
+corner's 2 Rf at the null code. In the same runs .noise alone gave 10.63,
+9.98 and 11.55 pA, and the noise row of section 4 gives the worst of codes
+0, 31 and 63. The input noise density of the TIA at 85 C and code 31 is
+0.229 pA/rtHz at 1 kHz at tt and 0.248 pA/rtHz at ff_hot. At ff_hot the
+density rises to 0.60 pA/rtHz at 10 Hz.
+
+![Input noise density of the TIA at 85 C, codes 0, 31 and 63, tt and ff_hot](plots/input_noise.png)
+
+![SNDR against input level at tt, ss_cold and ff_hot (model)](plots/sndr_level.png)
+
+![Spectrum of the bitstream at -6 dBFS, tt (model)](plots/output_spectrum.png)
+
+## 9. Stability
+
+The TIA's differential loop crosses over below half the clock frequency at
+every corner, which keeps its noise aliased from multiples of 512 kHz low.
+The table gives the crossover and phase margin at code 31 with Cs1 attached,
+from the tia_loop runs of `make datasheet DATASHEET_PLOTS="dac_transfer
+input_noise tia_loop"`.
+
+| Corner | Crossover | Phase margin |
+|---|---|---|
+| tt | 159.4 kHz | 79.7 deg |
+| ss_cold | 172.5 kHz | 82.1 deg |
+| ff_hot | 152.7 kHz | 76.5 deg |
+
+The worst margins over codes and Cs1 load, and those of the common-mode
+loops and the integrator OTAs, are given in section 4.
+
+![TIA differential loop gain, code 31, Cs1 attached, at tt, ss_cold and ff_hot](plots/tia_loop.png)
+
+## 10. Layout
+
+The TIA core tia_amp is drawn by layout/tia_amp.py and measures 483 um by
+236 um, most of it in the four MIM capacitors. Every port is labelled on its
+m3 trunk at the left edge. The input array and all twelve DAC segments form
+one row of fingers mirrored about its axis, with a dummy at each end, and
+the folding sinks are interdigitated. The extracted core holds 170 devices
+against the schematic's 109, because the large devices are drawn in
+several fingers. Its
+sign-off configuration (signoff/tia_amp.toml) found it DRC clean in the
+kit's KLayout deck and in Magic's full rules, with an LVS match. The
+Isasigma design notes, section 7, give the layout and its extracted figures.
+The picture is made by `make layout-png`.
+
+![Layout of the TIA core tia_amp](tia_amp_layout.png)
+
+The calibration logic goes through the stock ORFS flow on sky130hd, timed
+with the slow and fast Liberty of the channel's ss_cold and ff_hot corners
+(ss_n40C_1v60 and ff_100C_1v95) and a 5 % derate. The table gives the result
+of `signoff sim signoff/isasigma.toml cal_flow --corner tt -j 1`.
+
+| Figure | Value |
+|---|---|
+| Standard cells, including 140 tap cells | 691 |
+| Area of the standard cells | 5237.5 um2 |
+| Core area | 10935.5 um2 (40 % utilisation) |
+| Worst slack of setup and hold at both corners | 0.2966 ns (hold, fast corner) |
+| Worst setup slack | 1549.6 ns (slow corner) |
+| Routing DRC and antenna violations | 0 |
