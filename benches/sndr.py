@@ -34,11 +34,14 @@ DSM_CAPACITORS = {
 }
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
-# Sampled-gain run, in clocks from the first rising edge
+# Sampled-gain run, in clocks from the first rising edge. The OTAs' SC CMFB
+# has no DC state, so the first clocks kick VCM by up to 0.4 V, and the TIA's
+# input common mode follows it through Rf for about 20 us. The first window
+# waits that out.
 RELEASE_CLOCK = 2
-LOW_WINDOW    = (10, 22)
-STEP_CLOCK    = 22
-HIGH_WINDOW   = (42, 54)
+LOW_WINDOW    = (30, 42)
+STEP_CLOCK    = 42
+HIGH_WINDOW   = (62, 74)
 LOW_NA, HIGH_NA = -100.0, 100.0
 
 # ----------------------------------------------------------------------------

@@ -11,8 +11,7 @@ Isasigma design review
 The plan of the channel was reviewed against the specification before any
 circuit was drawn. Each finding below gives the failing case found by hand
 calculation, its severity, the fix that the plan carries, and the run or test
-that covers it now. A finding marked "not yet covered" has no run in the
-project yet and stands on the pending list (signoff/pending).
+that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +36,9 @@ project yet and stands on the pending list (signoff/pending).
      - blocking
      - Cf of about 20 pF and Co of about 50 pF across the outputs keep the
        crossover below 256 kHz. The model folds the TIA spectrum up to 20 MHz.
-     - tia_loop crossover at three corners. The folding model and the sndr
-       row are not yet covered.
+     - tia_loop crossover at three corners. The sndr bench folds the TIA's
+       .noise spectrum with Cs1 attached up to 20 MHz at every corner and
+       prints the aliased share (2.8 to 3.8 pA, design notes, section 15).
    * - 3
      - The noise row fails at ff_hot when the low resistor corner and the end
        codes, with their extra flicker noise, are counted.
@@ -93,7 +93,10 @@ project yet and stands on the pending list (signoff/pending).
      - serious
      - Co holds the TIA output. The model takes the sampled gain from a TIA
        transient with Cs1.
-     - chain bench (row function_tt). The model part is not yet covered.
+     - chain bench (row function_tt). The sndr and agree benches take g_s
+       from a TIA transient with the modulator's front end switching Cs1 at
+       the corner (0.997 at ff_hot), and agreement holds the model to the
+       transistors at tt.
    * - 10
      - The offset formula fell with the code while the text said it rises,
        and the quantisation noise line was low.
@@ -220,3 +223,15 @@ figures.
        no count yet.
      - cal_bench: the -96 nA case at ss_cold keeps no trial and counts code
        0 at the seventh step, and the stream stuck at 1 ends at code 63.
+   * - 19
+     - The quantisation line of the noise budget used the linear formula,
+       which is about 8 dB optimistic for a one-bit loop, so the margin of
+       the SNDR estimate at ff_hot is only 1.4 dB and any loss beyond the
+       budget matters.
+     - serious
+     - Budget corrected. The sndr bench prints every noise source and the
+       SNDR with each loss removed in turn. It found OTA1's noise at 77 pA
+       against the budgeted 5 pA, and the OTA's sinks were resized and
+       integrator 1 chopped.
+     - sndr at three corners: 72.0, 73.1 and 71.1 dB (design notes,
+       section 15).

@@ -6,7 +6,9 @@ transimpedance amplifier (TIA) feeds a second-order switched-capacitor
 delta-sigma modulator clocked at 512 kHz, and the microcontroller decimates
 the stream by 128 to a 2 kHz band. The DC pedestal that the light source
 throws on the photodiode is cancelled by a 6-bit offset DAC embedded in the
-TIA's input stage, so the cancellation adds no shot noise.
+TIA's input stage, so the cancellation adds no shot noise. A calibration
+sequencer in SystemVerilog searches the DAC code with the light source on.
+The datasheet (doc/datasheet.md) describes the IP as built.
 
 ## 1. Block diagram
 
@@ -14,55 +16,56 @@ TIA's input stage, so the cancellation adds no shot noise.
              Rf 200k, Cf 20p
             +-----/\/\-----+
    IINP ----| INP     OUTN |--+--------------+
-     PD 50p |   tia_amp    |  Co 50p          | dsm: integ 1 -> integ 2 -> comp --> BS
+     PD 50p |   tia_amp    |  Co 50p          | dsm: integ 1 (chopped) -> integ 2 -> comp --> BS
    IINN ----| INN     OUTP |--+--------------+      feedback Cd1 to the rails
             +-----/\/\-----+                     clkgen <-- CLK 512 kHz
    D5..D0 --> offset DAC in the input array        RST --> shorts Ci1 and Ci2
    bias: IBTIA, IBOTA1, IBOTA2, VCM = VDD/2 --> tia, dsm
+
+   BS --> isasigma_cal (SAR search, 1024 clocks a step) --> code, done, ok, hold = RST
 ```
 
 The TIA core tia_amp, with the amplifier, its common-mode loop and every DAC
 segment, is drawn (layout/tia_amp.py) and every bench simulates it
 extracted. The feedback network, the modulator and the bias block are
-schematics.
+schematics. The sequencer is rtl/isasigma_cal.sv.
 
 ## 2. Ports
 
-The top cell isasigma (spice/isasigma.spice) has the ports below.
+The top cell isasigma (spice/isasigma.spice) has the ports below. The
+sequencer's ports are listed in the datasheet, section 2.
 
 | Port | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | 1.62 V to 1.98 V |
 | IINP, IINN | input | photodiode anode and cathode |
 | CLK | input | modulator clock, 512 kHz |
-| RST | input | high shorts both integrating capacitors; driven by the calibration logic's hold output |
-| D0 .. D5 | input | offset DAC code, D0 the LSB |
+| RST | input | high shorts both integrating capacitors, driven by the sequencer's hold output |
+| D0 .. D5 | input | offset DAC code, D0 the LSB, driven by the sequencer's code output |
 | BS | output | bitstream, valid at the rising edge of CLK |
 
 The ones density follows d = 1/2 + (2 Rf I - Vos(code)) / (2 FS), where I is
 the current into IINP, Rf = 200 kOhm and FS = (Cd1/Cs1) VDD = 160 mV at 1.8 V.
-RST is held high from power-up until the TIA has settled, and for at least
-4 clocks after every code change, so the modulator restarts from zero state.
+RST is held high from power-up until the TIA has settled, and for 4 clocks
+after every code change, so the modulator restarts from zero state.
 
 ## 3. Results
 
 All figures below come from one run of `.ci/run` on a clean clone of this
 tree (`make check`, which runs `signoff run signoff/isasigma.toml` and then
 `signoff run signoff/tia_amp.toml`). The TIA core tia_amp is simulated
-extracted from its layout in every bench of both configurations, with the
-schematic feedback network, modulator and bias block around it. signoff
-labels the channel's rows "met on the schematic", because every bench there
-also holds schematic blocks. The channel ended SIGNOFF OPEN, with only the
-rows of the model and the calibration logic (sndr, agreement, cal_*)
-failing, all on the pending list. The drawn core ended SIGNOFF PASS (DRC
-clean in the kit's KLayout deck and in Magic's full rules, LVS match, noise
-and tia_pm on the extracted core, layout fault caught).
+extracted from its layout in every transistor bench of both configurations,
+with the schematic feedback network, modulator and bias block around it.
+signoff labels the channel's rows "met on the schematic", because every
+bench there also holds schematic blocks. SNDR comes from the model, whose
+parameters come from block simulations at the same corner. Both
+configurations ended SIGNOFF PASS, and all three planted faults of the
+channel and the layout fault of the core were caught.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function_tt, density error at code 32 | chain | at most 0.02 at tt | 0.0039 | | |
-| function, density error at code 32 | chain | at most 0.05 | 0.0039 | 0.0135 | 0.0121 |
-| power | chain | at most 1.1 mW at tt | 0.715 mW | (0.633 mW) | (0.826 mW) |
+| sndr, -6 dBFS, 2 kHz band (model) | sndr | at least 70 dB | 71.99 dB | 73.10 dB | 71.09 dB |
+| sndr_stretch (gates nothing) | sndr | at least 74 dB | missed | missed | missed |
 | noise, 10 Hz to 2 kHz at 85 C, worst of codes 0, 31, 63 | noise | at most 14 pA | 10.71 pA | 10.04 pA | 11.65 pA |
 | pedestal_range | dacspan | at least 75 nA | 118.3 nA | 94.3 nA | 145.7 nA |
 | pedestal_range_mismatch, worst of 30 samples | dacspan | at least 75 nA | 116.1 nA | 92.2 nA | 143.4 nA |
@@ -70,60 +73,73 @@ and tia_pm on the extracted core, layout fault caught).
 | residual_mismatch, worst of 30 samples (project row) | trim | at most 6 nA | 2.37 nA | | |
 | tia_pm, worst of codes and Cs1 load | tia_loop | at least 55 deg | 79.7 deg | 82.1 deg | 76.4 deg |
 | tia_cm_pm | tia_loop | at least 45 deg | 68.3 deg | 74.6 deg | 64.1 deg |
-| integrator_pm, worse OTA | integ_loop | at least 45 deg | 100.9 deg | 103.2 deg | 95.0 deg |
-| integrator_cm_pm, worse OTA | integ_loop | at least 45 deg | 90.1 deg | 74.5 deg | 88.2 deg |
+| power | chain | at most 1.1 mW at tt | 0.703 mW | | |
+| function_tt, density error at code 32 | chain | at most 0.02 at tt | 0.0039 | | |
+| function, density error at code 32 | chain | at most 0.05 | 0.0039 | 0.0135 | 0.0121 |
+| agreement, model against transistors | agree | at most 0.02 at tt | 0.0039 | | |
+| integrator_pm, worse OTA | integ_loop | at least 45 deg | 99.1 deg | 103.7 deg | 93.7 deg |
+| integrator_cm_pm, worse OTA | integ_loop | at least 45 deg | 88.6 deg | 84.8 deg | 88.5 deg |
 | startup, four supply cases | startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
-| codestep_recovery, worst of three steps (project row) | codestep | at most 32 clocks | 4 | 4 | 4 |
-| sndr, agreement, cal_* | | | not built | | |
+| codestep_recovery, worst of three steps (project row) | codestep | at most 32 clocks | 25 | 6 | 6 |
+| cal_bench, failures of the logic's bench | cal_bench | 0 | 0 | | |
+| cal_reset, outputs unknown after reset | cal_bench | 0 | 0 | | |
+| cal_slack, worst setup and hold at slow and fast | cal_flow | at least 0 ns | 0.297 ns | | |
+| cal_violations, routing DRC and antenna | cal_flow | 0 | 0 | | |
 
-Power at ss_cold and ff_hot is printed by the bench and held to no limit.
-The chain bench holds RST from power-up for 24 clocks and then counts 256
-clocks at each of -100, 0 and +100 nA. Its densities at tt were 0.3750,
-0.4961 and 0.6250 against the design values 0.3750, 0.5000 and 0.6250. At
-ss_cold and ff_hot the design transfer uses the nominal Rf of 200 kOhm, so
-the resistor corner shows as a gain error. The bench measures a replica of
-the feedback resistor (219.1 kOhm at ss_cold, 180.1 kOhm at ff_hot), and
-against that resistance the worst window error was 0.0039 at tt and ff_hot
-and 0.0076 at ss_cold. The codestep bench steps the code 0 to 32, 63 to 31
-and 31 to 32 with a reset pulse of 4 clocks, and the modulator recovered as
-soon as RST fell. The search in the trim bench is written in its Python
-script and stands in for the calibration logic, which is not built yet. The
-design notes (doc/design_notes.md) give the runs behind each block and the
-corner crossings, which are run outside CI.
+The 74 dB stretch goal is missed at every corner, as the plan expected at
+ff_hot, because the feedback resistors and the sampling noise alone exceed
+its budget there. The model's noise figures are estimates from .noise,
+because ngspice has no periodic noise analysis. The 25 clocks of
+codestep_recovery at tt measure the steady window of the bench against a
+slow limit cycle of the modulator near zero input, not an overload (design
+notes, section 15). The calibration logic (rtl/isasigma_cal.sv) runs in
+Icarus against the model in every bench that picks a code, trim included,
+and the trim bench reads the residual on the transistors at the code that
+the logic chose. The datasheet gives every figure with its source, and the
+design notes (doc/design_notes.md) give the runs behind each block, the
+corner crossings and the records too long for CI.
 
 ## 4. Use
 
 The project needs `signoff`, the sign-off command installed on the design
-machine, besides ngspice, Magic, Netgen and KLayout, the SKY130 kit under
-PDK_ROOT, a Python with the klayout module for the layout script
-(PYTHON_EXE, /opt/eda/bin/python3 by default) and Python 3 with NumPy and
-pytest (requirements.txt). `signoff` judges every row of the specification.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF
-OPEN means that every failure stands on the pending list (signoff/pending),
-which CI prints.
+machine. `signoff` judges every row of the specification. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure stands on the pending list (signoff/pending), which CI
+prints. Besides it the project needs ngspice, Magic, Netgen and KLayout, the
+SKY130 kit under PDK_ROOT, Icarus Verilog, Yosys, OpenROAD and the
+OpenROAD flow scripts under FLOW_HOME, a Python with the klayout module for
+the layout script (PYTHON_EXE, /opt/eda/bin/python3 by default), and
+Python 3 with the packages of requirements.txt (NumPy, pytest, cocotb and
+matplotlib).
 
 | Command | What it runs |
 |---|---|
 | `make sim` | the whole channel at the typical corner (bench chain), printing the three densities and the power |
+| `make cal` | the calibration logic's cocotb bench in Icarus, outside signoff |
 | `make layout` | the layout script, which writes build/gds/tia_amp.gds |
 | `make layout-png` | the layout picture doc/tia_amp_layout.png |
-| `make check` | the unit tests of the measurement code, then the layout, then `signoff run` on every configuration in signoff/ |
-| `make crossings` | the shortest bench of each block at the corner crossings (benches/crossings.toml), outside CI |
+| `make check` | the unit tests, then the layout, then `signoff run` on every configuration in signoff/ |
+| `make model-records` | the sndr bench at three corners, SNDR against input level and the output spectrum (build/model) |
+| `make datasheet` | the datasheet's plots in doc/plots, from the benches it runs and the model's records |
+| `make crossings` | the shortest bench of each block at the corner crossings (benches/crossings.toml) |
+| `make model-crossings` | the sndr bench at the corner crossings |
 
 `make sim CORNER=ss_cold` runs another corner. CI runs `.ci/run`, which
-installs what it uses and runs `make check`. On an 8-core machine that run took 16 min
-46 s, of which 911 s were the channel's benches and 45 s its fault run, and
-about a minute the drawn core's configuration. The chain bench takes 12 to
-13 minutes a corner on one core and the codestep bench 5 to 6 minutes.
+installs what it uses and runs `make check`. On an 8-core machine that run took 19 min 50 s. In it the whole-channel
+benches took 13.0 to 13.4 minutes a corner (chain), 5.3 to 5.5 minutes
+(codestep) and 14.4 minutes (agree, which runs the chain at tt once more),
+each on one core. The records of `make model-records` and `make
+model-crossings` are given in the design notes, section 15.
 
 ## 5. Layout of the repository
 
 | Folder | Content |
 |---|---|
 | spice/ | one hand-written subcircuit a block |
+| rtl/ | the calibration sequencer and its flow settings (rtl/flow) |
 | layout/ | the layout script of the TIA core and its picture |
-| benches/ | ngspice decks and their measurement scripts |
-| python/isasigma/ | measurement code |
+| benches/ | ngspice decks, command benches and their measurement scripts |
+| python/isasigma/ | the model, the measurement code and the logic's cocotb harness |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/ | unit tests, planted faults (tests/faults) and test inputs (tests/cases) |
-| doc/ | design review, design notes and the layout picture |
+| doc/ | datasheet and its plots, design review, design notes, layout picture |

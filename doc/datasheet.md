@@ -100,35 +100,32 @@ corner at which the row is not judged.
 
 | Parameter | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 2 kHz band (dB) | sndr | ≥ 70 | {{TBD}} | {{TBD}} | {{TBD}} | model |
-| SNDR at -6 dBFS, stretch goal that gates nothing (dB) | sndr_stretch | ≥ 74 | {{TBD}} | {{TBD}} | {{TBD}} | model |
+| SNDR at -6 dBFS, 2 kHz band (dB) | sndr | ≥ 70 | 71.99 | 73.10 | 71.09 | model |
+| SNDR at -6 dBFS, stretch goal that gates nothing (dB) | sndr_stretch | ≥ 74 | 71.99 | 73.10 | 71.09 | model |
 | Input noise, 10 Hz to 2 kHz at 85 C, worst of codes 0, 31 and 63 (pA rms) | noise | ≤ 14 | 10.71 | 10.04 | 11.65 | extracted core |
 | Pedestal cancelled by the full code span, untrimmed (nA) | pedestal_range | ≥ 75 | 118.3 | 94.3 | 145.7 | extracted core |
 | Pedestal range, worst of 30 mismatch samples (nA) | pedestal_range_mismatch | ≥ 75 | 116.1 | 92.2 | 143.4 | extracted core |
 | Residual offset at the searched code, worst of five pedestals (nA) | residual | ≤ 6 | 1.80 | 1.47 | 1.69 | extracted core |
 | TIA loop phase margin, worst of codes 0, 31 and 63 with and without Cs1 (deg) | tia_pm | ≥ 55 | 79.7 | 82.1 | 76.4 | extracted core |
-| Power, whole channel running (mW) | power | ≤ 1.1 at tt | {{TBD}} | ({{TBD}}) | ({{TBD}}) | extracted core |
-| Density error against the design transfer, typical | function_tt | ≤ 0.02 | {{TBD}} | | | extracted core |
-| Density error against the design transfer | function | ≤ 0.05 | {{TBD}} | {{TBD}} | {{TBD}} | extracted core |
-| Model against transistors, density over 256 clocks at three DC inputs | agreement | ≤ 0.02 | {{TBD}} | | | model and extracted core |
+| Power, whole channel running (mW) | power | ≤ 1.1 at tt | 0.703 | (0.628) | (0.808) | extracted core |
+| Density error against the design transfer, typical | function_tt | ≤ 0.02 | 0.0039 | | | extracted core |
+| Density error against the design transfer | function | ≤ 0.05 | 0.0039 | 0.0135 | 0.0121 | extracted core |
+| Model against transistors, density over 256 clocks at three DC inputs | agreement | ≤ 0.02 | 0.0039 | | | model and extracted core |
 | TIA common-mode loop phase margin (deg) | tia_cm_pm | ≥ 45 | 68.3 | 74.6 | 64.1 | extracted core |
-| Integrator OTA phase margin in the transfer phase, worse of two (deg) | integrator_pm | ≥ 45 | {{TBD}} | {{TBD}} | {{TBD}} | schematic |
-| Integrator common-mode loop phase margin, worse of two (deg) | integrator_cm_pm | ≥ 45 | {{TBD}} | {{TBD}} | {{TBD}} | schematic |
+| Integrator OTA phase margin in the transfer phase, worse of two (deg) | integrator_pm | ≥ 45 | 99.1 | 103.7 | 93.7 | schematic |
+| Integrator common-mode loop phase margin, worse of two (deg) | integrator_cm_pm | ≥ 45 | 88.6 | 84.8 | 88.5 | schematic |
 | Bias current 50 us after the supply ramp over its started value, four supply cases | startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
 | Calibration logic, bench failures | cal_bench | 0 | 0 | | | RTL against the model |
 | Calibration logic, outputs unknown after reset | cal_reset | 0 | 0 | | | RTL |
 | Calibration logic, worst setup and hold slack at slow and fast corners (ns) | cal_slack | ≥ 0 | 0.2966 | | | routed sky130hd netlist |
 | Calibration logic, routing and DRC violations | cal_violations | 0 | 0 | | | routed sky130hd netlist |
-| Recovery after a code change with the reset pulse, worst of three steps (clocks) | codestep_recovery (project row) | ≤ 32 | {{TBD}} | {{TBD}} | {{TBD}} | extracted core |
+| Recovery after a code change with the reset pulse, worst of three steps (clocks) | codestep_recovery (project row) | ≤ 32 | 25 | 6 | 6 | extracted core |
 | Residual offset, worst of 30 mismatch samples (nA) | residual_mismatch (project row) | ≤ 6 | 2.37 | | | extracted core |
 
-The figures come from the clean-clone CI run named in the README (`.ci/run`,
-which runs `make check`). The calibration logic was not built at that run,
-so its four rows come from `signoff sim signoff/isasigma.toml cal_bench
---corner tt -j 1` and `signoff sim signoff/isasigma.toml cal_flow --corner
-tt -j 1`. These rows are judged once, because the bench runs the model at
-every corner as its own cases and the flow times its own slow and fast
-Liberty corners.
+The figures come from the clean-clone CI run that the README names
+(`.ci/run`, which runs `make check`). The four rows of the calibration logic
+are judged once, because its bench runs the model at every corner as its
+own cases and the flow times its own slow and fast Liberty corners.
 
 Power at ss_cold and ff_hot, in parentheses, is printed and held to no
 limit. The density error is the largest difference between the ones density
@@ -273,9 +270,15 @@ recovery at each corner.
 
 | Corner | 0 to 32 | 63 to 31 | 31 to 32 | 0 to 32 without reset |
 |---|---|---|---|---|
-| tt | {{TBD}} | {{TBD}} | {{TBD}} | {{TBD}} |
-| ss_cold | {{TBD}} | {{TBD}} | {{TBD}} | {{TBD}} |
-| ff_hot | {{TBD}} | {{TBD}} | {{TBD}} | {{TBD}} |
+| tt | 4 | 25 | 4 | 0 |
+| ss_cold | 4 | 6 | 4 | 5 |
+| ff_hot | 4 | 6 | 4 | 64 |
+
+The 25 clocks of the 63 to 31 step at tt come from the bench's steady
+window, 24 clocks long, against a limit cycle of about 27 clocks that the
+modulator shows near zero input. Integrator 2 follows that pattern from the
+first clock after the reset pulse (Isasigma design notes, section 15). The
+step without a reset pulse is printed for comparison and held to no limit.
 
 The bias block starts from any of the supply cases of the startup bench:
 ramps of 1 us, 100 us and 1 ms, and a supply that falls to 0 V in 10 us,
@@ -295,13 +298,15 @@ and kT/C, because ngspice has no periodic noise analysis and its devices are
 silent in transient. They come from `signoff sim signoff/isasigma.toml sndr
 --corner CORNER --out build/model/sndr_CORNER -j 1` (run by `make
 model-records`). The total is the in-band noise of the model run with every
-source in place, and SNDR is taken at -6 dBFS.
+source in place, and SNDR is taken at -6 dBFS. OTA1 is chopped at half the
+clock rate, so its flicker noise lies at 256 kHz and its column is its
+sampled channel noise, folded into the band.
 
 | Corner | TIA (pA) | Aliased TIA (pA) | kT/C of Cs1 and Cd1 (pA) | OTA1 (pA) | Quantisation (pA) | Total (pA) | SNDR (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 10.99 | 3.09 | 8.56 | {{TBD}} | 7.39 | {{TBD}} | {{TBD}} |
-| ss_cold | 10.60 | 2.75 | 7.45 | {{TBD}} | 5.32 | {{TBD}} | {{TBD}} |
-| ff_hot | 11.56 | 3.76 | 10.15 | {{TBD}} | 8.00 | {{TBD}} | {{TBD}} |
+| tt | 10.99 | 3.09 | 8.56 | 8.68 | 6.17 | 17.81 | 71.99 |
+| ss_cold | 10.60 | 2.75 | 7.45 | 7.73 | 5.56 | 15.67 | 73.10 |
+| ff_hot | 11.56 | 3.76 | 10.15 | 10.15 | 8.26 | 19.74 | 71.09 |
 
 The TIA column is referred to the input through the sampled gain and the
 corner's 2 Rf at the null code. In the same runs .noise alone gave 10.63,

@@ -936,13 +936,18 @@ The changes are these:
   noise, chops it and finds the predicted in-band power.
 
 The figures below come from `signoff sim signoff/isasigma.toml BENCH --corner
-CORNER -j 1` after the change.
+CORNER -j 1` after the change. The sndr rows come from `make model-records`
+with the final sampled-gain windows (below), and the first runs with the
+earlier windows gave 72.41, 73.43 and 71.10 dB. The same seed then gives a
+different quantisation pattern, and SNDR moved by up to 0.4 dB although no
+block parameter moved by more than 0.05 % (the sampled gain, by 0.035 % at
+tt). The SQNR of the ideal loop at the same input moved by 1.2 dB as well.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sndr_db | 72.41 | 73.43 | 71.10 |
-| OTA1 noise (pA) | 8.68 | 7.73 | 10.16 |
-| total noise (pA) | 16.97 | 15.08 | 19.71 |
+| sndr_db | 71.99 | 73.10 | 71.09 |
+| OTA1 noise (pA) | 8.68 | 7.73 | 10.15 |
+| total noise (pA) | 17.81 | 15.67 | 19.74 |
 | OTA1 DC gain (dB) | 58.7 | 60.0 | 56.6 |
 | integrator 1 leak (ppm) | 634 | 544 | 802 |
 | integrator_pm (deg) | 99.1 | 103.7 | 93.7 |
@@ -974,6 +979,35 @@ Three figures moved and were looked at in the saved waveforms:
 With the planted model fault (Cs1 at a tenth of its area) applied to a copy
 of the tree, the sndr bench at ff_hot gave 57.97 dB.
 
+The first run of `make model-crossings` after the change stopped at
+ss_cold_low_rc and ff_hot_high_rc, where the sndr bench refused its
+sampled-gain windows because the held samples drifted by 0.33 and 0.56 mV
+(the check allows 0.5 % of the 80 mV step). A copy of that run at
+ff_hot_high_rc with the modulator and common-mode nodes saved showed the
+cause. The operating point leaves the OTAs' switched-capacitor CMFB without
+a state (o1 common mode at 1.75 V), so the first clock kicks VCM from 0.99 V
+to 1.37 V. VCM is back within 3 mV only after about 20 us, and the TIA's
+input common mode follows it through Rf. The one-clock strays of 2 to 4 mV
+seen in the earlier run moved to other clocks when only the stop time of
+the run changed, so they are taken as numerical. The windows were moved 20
+clocks later (low window from clock 30, high window from clock 62), which
+lengthens the block simulation by about 40 us. With them every crossing was
+measured, as the table gives (`make model-crossings CROSSINGS_JOBS=3`,
+build/model/sndr_crossings.csv).
+
+| Crossing corner | sndr_db | without OTA1 noise |
+|---|---|---|
+| ss_cold_typical_rc | 71.74 | 73.43 |
+| ff_hot_low_supply | 71.20 | 72.67 |
+| ss_cold_low_rc | 70.65 | 71.82 |
+| ff_hot_high_rc | 74.02 | 74.90 |
+| ff_cold | 71.05 | 71.40 |
+| ss_hot | 73.67 | 75.05 |
+
+The thinnest margins, 0.65 dB at ss_cold_low_rc and 1.05 dB at ff_cold, are
+at crossings that CI does not run.
+
 | Failure | Cause | Fix |
 |---|---|---|
 | sndr 59.3 to 60.9 dB at the three corners | Flicker and channel noise of OTA1's folding sinks, at W/L of 6 to 18 and L = 1 um, sampled by integrator 1 | Sinks at a large overdrive and 4 um long, integrator 1 chopped at half the clock rate |
+| sndr bench stopped at two crossing corners | Sampled-gain windows inside the common-mode start-up of the fixture, which begins from an operating point without a CMFB state | Windows 20 clocks later |
