@@ -51,9 +51,10 @@ after every code change, so the modulator restarts from zero state.
 
 ## 3. Results
 
-All figures below come from one run of `.ci/run` on a clean clone of this
-tree (`make check`, which runs `signoff run signoff/isasigma.toml` and then
-`signoff run signoff/tia_amp.toml`). The TIA core tia_amp is simulated
+All figures below come from one run of `.ci/run` on a clean clone of commit
+97089b8, whose circuits, benches and logic this tree holds unchanged (`make
+check`, which runs `signoff run signoff/isasigma.toml` and then `signoff run
+signoff/tia_amp.toml`). The TIA core tia_amp is simulated
 extracted from its layout in every transistor bench of both configurations,
 with the schematic feedback network, modulator and bias block around it.
 signoff labels the channel's rows "met on the schematic", because every
@@ -125,10 +126,10 @@ matplotlib).
 | `make model-crossings` | the sndr bench at the corner crossings |
 
 `make sim CORNER=ss_cold` runs another corner. CI runs `.ci/run`, which
-installs what it uses and runs `make check`. On an 8-core machine that run took 19 min 50 s. In it the whole-channel
-benches took 13.0 to 13.4 minutes a corner (chain), 5.3 to 5.5 minutes
-(codestep) and 14.4 minutes (agree, which runs the chain at tt once more),
-each on one core. The records of `make model-records` and `make
+installs what it uses and runs `make check`. On an 8-core machine the run of section 3 took 19 min 47 s. In it the
+whole-channel benches took 12.1 to 12.7 minutes a corner (chain), 5.0 to 5.1
+minutes (codestep) and 13.7 minutes (agree, which runs the chain at tt once
+more), each on one core. The records of `make model-records` and `make
 model-crossings` are given in the design notes, section 15.
 
 ## 5. Layout of the repository

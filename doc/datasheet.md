@@ -26,7 +26,7 @@ the chamber clean.
              Rf 200k, Cf 20p
             +-----/\/\-----+
    IINP ----| INP     OUTN |--+--------------+
-     PD 50p |   tia_amp    |  Co 50p          | dsm: integ 1 -> integ 2 -> comp --> BS
+     PD 50p |   tia_amp    |  Co 50p          | dsm: integ 1 (chopped) -> integ 2 -> comp --> BS
    IINN ----| INN     OUTP |--+--------------+      feedback Cd1 to the rails
             +-----/\/\-----+                     clkgen <-- CLK 512 kHz
    D5..D0 --> offset DAC in the input array        RST --> shorts Ci1 and Ci2
@@ -35,9 +35,11 @@ the chamber clean.
    BS --> isasigma_cal (SAR search, 1024 clocks a step) --> code, done, ok, hold = RST
 ```
 
-The analog channel is one SPICE subcircuit a block (spice/). The TIA core
-tia_amp is drawn (layout/tia_amp.py) and is simulated extracted in every
-bench. The calibration sequencer is rtl/isasigma_cal.sv.
+The first integrator's OTA is chopped at half the clock rate, between the
+integrating capacitors, so its flicker noise lies at 256 kHz, out of the
+band. The analog channel is one SPICE subcircuit a block (spice/). The TIA
+core tia_amp is drawn (layout/tia_amp.py) and is simulated extracted in
+every bench. The calibration sequencer is rtl/isasigma_cal.sv.
 
 ## 2. Ports
 

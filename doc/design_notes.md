@@ -891,9 +891,9 @@ The noise sweep `dec 20 10 2k` ends at 1995 Hz, the last logarithmic point
 below 2 kHz. It leaves out 5 Hz of the band, about 0.06 % of the rms
 figure.
 
-MODEL_RECORDS in the Makefile is empty, so `make datasheet` does not make
-the model's records itself and stops before any bench runs if they are
-missing. They are made by `make model-records` (section 12.5).
+`make datasheet` makes the model's records first (MODEL_RECORDS, which is
+`make model-records` by default, section 12.5). `make datasheet
+MODEL_RECORDS=` plots from the records already in build/model.
 
 ## 15. Chopped first integrator
 
