@@ -16,7 +16,7 @@ import numpy as np
 
 import sndr
 from chain_post import read_setup
-from isasigma import measure, model
+from isasigma import measure, model, spice
 from isasigma.tables import MeasurementError, column, read_table, run_folder
 
 CHAIN = ROOT / "benches" / "chain.sp"
@@ -47,7 +47,7 @@ def chain_deck():
     if not lines or not lines[0].startswith("*"):
         raise MeasurementError(f"{CHAIN.name} has no title line")
     body = [re.sub(r"^\.include\s+\.\./", f".include {ROOT}/", line) for line in lines[1:]]
-    header = [f".include {sndr.environment('SIGNOFF_HEADER')}", f".include {sndr.environment('SIGNOFF_NETLIST')}"]
+    header = [f".include {spice.environment('SIGNOFF_HEADER')}", f".include {spice.environment('SIGNOFF_NETLIST')}"]
     return "\n".join([lines[0]] + header + body) + "\n"
 
 

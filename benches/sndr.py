@@ -6,8 +6,6 @@
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 import time
 from dataclasses import replace
@@ -18,7 +16,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from isasigma import model
+from isasigma import model, spice
+from isasigma.spice import code_lines, environment, wrdata
 from isasigma.tables import MeasurementError, read_table, run_folder
 
 LEVEL_DBFS  = -6.0
@@ -48,13 +47,6 @@ LOW_NA, HIGH_NA = -100.0, 100.0
 # Decks and ngspice
 # ----------------------------------------------------------------------------
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
 def deck(title, lines, includes=(), temp=None):
     text = [f"* {title}",
             f".include {environment('SIGNOFF_HEADER')}",
@@ -66,25 +58,7 @@ def deck(title, lines, includes=(), temp=None):
 
 
 def run_ngspice(folder, name, text):
-    (folder / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(output)
-    trouble = [line for line in output.splitlines()
-               if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted"
-                           r"|.*singular matrix|.*no such vector|.*not found", line)]
-    if done.returncode != 0 or trouble:
-        raise MeasurementError(f"ngspice failed on {name}.sp: {(trouble or ['exit ' + str(done.returncode)])[0][:160]}")
-
-
-def code_lines(code, vdd):
-    return [f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
-
-
-def wrdata(name, vectors):
-    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {name} {' '.join(vectors)}"]
+    spice.run_ngspice(folder, name, text, init=SPICE_INIT)
 
 
 # ----------------------------------------------------------------------------

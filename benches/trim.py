@@ -7,9 +7,6 @@
 # transimpedance come from this corner's transistor DC sweep. The residual is
 # then read on the transistors at the code that the logic chose.
 
-import os
-import re
-import subprocess
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -20,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
 from isasigma.measure import null_current
+from isasigma.spice import code_lines, environment, run_ngspice
 from isasigma.cal_sim import calibrate_many
 from isasigma.model import CODES, Channel, nominal_params
 from isasigma.tables import MeasurementError, read_table, run_folder
@@ -35,20 +33,9 @@ SEED         = 1
 # Decks around the TIA
 # ----------------------------------------------------------------------------
 
-def environment_path(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasurementError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
-def code_lines(code, vdd):
-    return [f"alter vd{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(6)]
-
-
 def deck(title, body_lines):
-    header = environment_path("SIGNOFF_HEADER")
-    netlist = environment_path("SIGNOFF_NETLIST")
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
     return "\n".join([
         f"* {title}",
         f".include {header}",
@@ -61,17 +48,6 @@ def deck(title, body_lines):
         ".endc",
         ".end",
         ""])
-
-
-def run_ngspice(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    trouble = [line for line in (done.stdout + done.stderr).splitlines()
-               if re.match(r"\s*(Error|ERROR|Fatal)\b|.*Timestep too small|.*simulation\(s\) aborted", line)]
-    if done.returncode != 0 or trouble:
-        raise MeasurementError(f"ngspice failed on {name}.sp: {(trouble or ['exit ' + str(done.returncode)])[0][:160]}")
 
 
 # ----------------------------------------------------------------------------
@@ -134,8 +110,8 @@ def residuals(folder, vdd, chosen):
 
 def main():
     folder = run_folder()
-    vdd = float(environment_path("SIGNOFF_VDD"))
-    temp = float(environment_path("SIGNOFF_TEMP"))
+    vdd = float(environment("SIGNOFF_VDD"))
+    temp = float(environment("SIGNOFF_TEMP"))
 
     vdiff, transimpedance = dac_sweep(folder, vdd)
     with open(folder / "dac_curve.txt", "w") as out:

@@ -163,3 +163,10 @@ def test_read_table_fails_on_missing_or_garbled(tmp_path):
     headless.write_text(" 1.0 2.0\n 3.0 4.0\n")
     with pytest.raises(MeasurementError, match="no header"):
         read_table(headless)
+
+
+def test_falling_edges_interpolate_and_ignore_rises():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([1.0, 0.0, 1.0, 1.0, 0.0])
+    assert measure.falling_edges(time, signal, 0.5) == pytest.approx([0.5, 3.5])
+    assert measure.falling_edges(time, 1 - signal, 0.5) == pytest.approx([1.5])

@@ -436,9 +436,3 @@ def calibrate_many(jobs, folder, schedule=RTL_SCHEDULE):
     if len(found) != len(jobs):
         raise MeasurementError(f"{results_path} holds {len(found)} results for {len(jobs)} jobs")
     return found
-
-
-def calibrate(channel, current, schedule=RTL_SCHEDULE, folder="build/cal_logic"):
-    """The logic's code, done and ok for one channel and pedestal."""
-    result = calibrate_many([(channel, current)], folder, schedule)[0]
-    return result.code, result.done, result.ok

@@ -94,6 +94,14 @@ def rising_edges(time, clock, threshold):
     return time[k] + (threshold - clock[k]) * (time[k + 1] - time[k]) / (clock[k + 1] - clock[k])
 
 
+def falling_edges(time, signal, threshold):
+    """Times at which a signal falls through the threshold."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    k = np.nonzero((signal[:-1] >= threshold) & (signal[1:] < threshold))[0]
+    return time[k] + (threshold - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
+
+
 def sample_bits(time, clock, stream, threshold):
     """Bitstream read at each rising clock edge."""
     edges = rising_edges(time, clock, threshold)

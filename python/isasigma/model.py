@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .measure import falling_edges, rising_edges
 from .tables import MeasurementError, column, read_table
 
 # ----------------------------------------------------------------------------
@@ -555,21 +556,6 @@ def reference_calibration(channel, current, schedule=Schedule()):
 # ----------------------------------------------------------------------------
 # Block figures from simulated waveforms
 # ----------------------------------------------------------------------------
-
-def falling_edges(time, signal, threshold):
-    """Times at which a signal falls through the threshold."""
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    k = np.nonzero((signal[:-1] >= threshold) & (signal[1:] < threshold))[0]
-    return time[k] + (threshold - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
-
-
-def rising_edges(time, signal, threshold):
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    k = np.nonzero((signal[:-1] < threshold) & (signal[1:] >= threshold))[0]
-    return time[k] + (threshold - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
-
 
 def held_samples(time, phase, value, threshold, start, stop):
     """The value where the sampling phase falls, for each fall in [start, stop)."""

@@ -268,7 +268,8 @@ at zero input and steps the code with a reset pulse of 4 clocks after each
 change. Recovery counts the clocks from the change until the differential
 output of integrator 2 stays inside its settled range at the new code, and a
 clock still in reset never counts as recovered. The table gives the
-recovery at each corner.
+recovery at each corner, from the codestep runs of the CI run that the
+README names.
 
 | Corner | 0 to 32 | 63 to 31 | 31 to 32 | 0 to 32 without reset |
 |---|---|---|---|---|
