@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from isasigma.flow_reports import flow_figures
+from isasigma.flow_reports import FINAL_LOG, configured_corners, flow_figures, timed_corners
 from isasigma.tables import MeasurementError, run_folder
 
 DESIGN_CONFIG = ROOT / "rtl" / "flow" / "config.mk"
@@ -46,8 +46,15 @@ def main():
         print("\n".join(tail))
         raise MeasurementError(f"the flow stopped with exit {done.returncode}, see {folder / 'flow.log'}")
 
-    figures = flow_figures(work / "logs" / PLATFORM / DESIGN / "base")
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
+    wanted = configured_corners(DESIGN_CONFIG)
+    timed = timed_corners(logs / FINAL_LOG)
+    if sorted(timed) != sorted(wanted):
+        raise MeasurementError(f"the final report timed the corners {timed}, not {wanted}")
+
+    figures = flow_figures(logs)
     print(f"flow: {figures['cells']} cells, {figures['area_um2']:.1f} um2 of cells, {elapsed:.0f} s")
+    print(f"corners timed: {' '.join(timed)}")
     print(f"slack_ns = {figures['slack_ns']:.4f}")
     print(f"violations = {figures['violations']}")
 

@@ -4,7 +4,7 @@ integ_loop: loop gain of both integrator OTAs in the charge-transfer phase
 * Supplies, bias and VCM
 * ----------------------------------------------------------------------------
 vdd    vdd  0  {vdd}
-ibias1 vdd  ib1 dc 12u
+ibias1 vdd  ib1 dc 24u
 ibias2 vdd  ib2 dc 5u
 rcm1   vdd  vcm 100k
 rcm2   vcm  0   100k
@@ -13,7 +13,10 @@ ccm    vcm  0   15p
 * ----------------------------------------------------------------------------
 * Integrator 1 in ph2
 * ----------------------------------------------------------------------------
-xota1  vdd 0 v1n v1p o1p o1n vcm ib1 0 0 ota
+.include ../spice/dsm.spice
+
+* The pair's chopper is held in one state, so its switches sit in the loop.
+xota1  vdd 0 v1p v1n o1p o1n vcm ib1 0 0 vdd 0 0 vdd ota_chopped
 
 * loop probes between the OTA outputs and their loads
 vp1p   o1pl o1p dc 0 ac 0
@@ -22,44 +25,56 @@ ip1p   0 o1pl dc 0 ac 0
 ip1n   0 o1nl dc 0 ac 0
 
 * switches held in their ph2 state
-xs1i1n  a1p    0      vcm    0    sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
-xs1i1p  a1p    vdd    vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
-xs1i2n  a1n    0      vcm    0    sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
-xs1i2p  a1n    vdd    vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
-xs1c1n  b1p    0      vcm    0    sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
-xs1c1p  b1p    vdd    vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
-xs1c2n  b1n    0      vcm    0    sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
-xs1c2p  b1n    vdd    vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
-xs1dn   d1p    0      d1n    0    sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xs1dp   d1p    vdd    d1n    vdd  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.35 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xs1a1n  a1p    vdd    vcm    0    sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
-xs1a1p  a1p    0      vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
-xs1a2n  a1n    vdd    vcm    0    sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
-xs1a2p  a1n    0      vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
-xs1v1n  b1p    vdd    v1p    0    sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
-xs1v1p  b1p    0      v1p    vdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
-xs1v2n  b1n    vdd    v1n    0    sky130_fd_pr__nfet_01v8_lvt w=6     l=0.15 ad=1.74   as=1.74   pd=12.58  ps=12.58
-xs1v2p  b1n    0      v1n    vdd  sky130_fd_pr__pfet_01v8_lvt w=8     l=0.35 ad=2.32   as=2.32   pd=16.58  ps=16.58
-xs1r1   d1p    0      vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xs1r2   d1p    0      0      0    sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xs1r3   d1n    vdd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
-xs1r4   d1n    vdd    0      0    sky130_fd_pr__nfet_01v8     w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xs1i1n  a1p    0      vcm    0    sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xs1i1p  a1p    vdd    vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xs1i2n  a1n    0      vcm    0    sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xs1i2p  a1n    vdd    vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xs1c1n  b1p    0      vcm    0    sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xs1c1p  b1p    vdd    vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xs1c2n  b1n    0      vcm    0    sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xs1c2p  b1n    vdd    vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xs1dn   d1p    0      d1n    0    sky130_fd_pr__nfet_01v8_lvt w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xs1dp   d1p    vdd    d1n    vdd  sky130_fd_pr__pfet_01v8_lvt w=4     l=0.35 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xs1a1n  a1p    vdd    vcm    0    sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xs1a1p  a1p    0      vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xs1a2n  a1n    vdd    vcm    0    sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xs1a2p  a1n    0      vcm    vdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xs1v1n  b1p    vdd    v1p    0    sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xs1v1p  b1p    0      v1p    vdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xs1v2n  b1n    vdd    v1n    0    sky130_fd_pr__nfet_01v8_lvt w=12    l=0.15 ad=3.48   as=3.48   pd=24.58  ps=24.58
+xs1v2p  b1n    0      v1n    vdd  sky130_fd_pr__pfet_01v8_lvt w=16    l=0.35 ad=4.64   as=4.64   pd=32.58  ps=32.58
+xs1r1   d1p    0      vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xs1r2   d1p    0      0      0    sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xs1r3   d1n    vdd    vdd    vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 ad=1.16   as=1.16   pd=8.58   ps=8.58
+xs1r4   d1n    vdd    0      0    sky130_fd_pr__nfet_01v8     w=2     l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-xc1s1   a1p    b1p    sky130_fd_pr__cap_mim_m3_1       w=84.7  l=84.7
-xc1s2   a1n    b1n    sky130_fd_pr__cap_mim_m3_1       w=84.7  l=84.7
-xc1d1   d1p    b1p    sky130_fd_pr__cap_mim_m3_1       w=25.15 l=25.15
-xc1d2   d1n    b1n    sky130_fd_pr__cap_mim_m3_1       w=25.15 l=25.15
-xc1i1   v1p    o1pl   sky130_fd_pr__cap_mim_m3_1       w=119.85 l=119.85
-xc1i2   v1n    o1nl   sky130_fd_pr__cap_mim_m3_1       w=119.85 l=119.85
+xc1s1a  a1p    b1p    sky130_fd_pr__cap_mim_m3_1       w=84.7   l=84.7
+xc1s1b  a1p    b1p    sky130_fd_pr__cap_mim_m3_1       w=84.7   l=84.7
+xc1s2a  a1n    b1n    sky130_fd_pr__cap_mim_m3_1       w=84.7   l=84.7
+xc1s2b  a1n    b1n    sky130_fd_pr__cap_mim_m3_1       w=84.7   l=84.7
+xc1d1a  d1p    b1p    sky130_fd_pr__cap_mim_m3_1       w=25.15  l=25.15
+xc1d1b  d1p    b1p    sky130_fd_pr__cap_mim_m3_1       w=25.15  l=25.15
+xc1d2a  d1n    b1n    sky130_fd_pr__cap_mim_m3_1       w=25.15  l=25.15
+xc1d2b  d1n    b1n    sky130_fd_pr__cap_mim_m3_1       w=25.15  l=25.15
+xc1i1a  v1p    o1pl   sky130_fd_pr__cap_mim_m3_1       w=119.85 l=119.85
+xc1i1b  v1p    o1pl   sky130_fd_pr__cap_mim_m3_1       w=119.85 l=119.85
+xc1i2a  v1n    o1nl   sky130_fd_pr__cap_mim_m3_1       w=119.85 l=119.85
+xc1i2b  v1n    o1nl   sky130_fd_pr__cap_mim_m3_1       w=119.85 l=119.85
 
-* CMFB bank A sensing, rebuilt on the load side of the probes
-* The OTA's own PH1 and PH2 are held low, so its internal banks are open.
-xsa1pn  xota1.senap vdd    o1pl   0    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xsa1pp  xota1.senap 0      o1pl   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xsa1nn  xota1.senan vdd    o1nl   0    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xsa1np  xota1.senan 0      o1nl   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xsa1cn  xota1.senac vdd    xota1.vctl 0    sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
-xsa1cp  xota1.senac 0      xota1.vctl vdd  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.35 ad=0.58   as=0.58   pd=4.58   ps=4.58
+* CMFB bank A sensing of each OTA, rebuilt on the load side of the probes
+* The OTAs' own PH1 and PH2 are held low, so their internal banks are open.
+xsa1apn  xota1.xotaa.senap vdd    o1pl   0    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xsa1app  xota1.xotaa.senap 0      o1pl   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xsa1ann  xota1.xotaa.senan vdd    o1nl   0    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xsa1anp  xota1.xotaa.senan 0      o1nl   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xsa1acn  xota1.xotaa.senac vdd    xota1.xotaa.vctl 0    sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsa1acp  xota1.xotaa.senac 0      xota1.xotaa.vctl vdd  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.35 ad=0.58   as=0.58   pd=4.58   ps=4.58
+xsa1bpn  xota1.xotab.senap vdd    o1pl   0    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xsa1bpp  xota1.xotab.senap 0      o1pl   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xsa1bnn  xota1.xotab.senan vdd    o1nl   0    sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xsa1bnp  xota1.xotab.senan 0      o1nl   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xsa1bcn  xota1.xotab.senac vdd    xota1.xotab.vctl 0    sky130_fd_pr__nfet_01v8_lvt w=1     l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsa1bcp  xota1.xotab.senac 0      xota1.xotab.vctl vdd  sky130_fd_pr__pfet_01v8_lvt w=2     l=0.35 ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * next stage
 * Integrator 2 samples only in ph1, so here its input switches are open.
@@ -75,7 +90,8 @@ cw1n   o1nl 0 10f
 lf1p   v1p o1pl 1e12
 lf1n   v1n o1nl 1e12
 bcm1   srv1 0 v = v(ib1) + 0.5*(v(o1pl)+v(o1nl)) - v(vcm)
-lcm1   srv1 xota1.vctl 1e15
+lcm1a  srv1 xota1.xotaa.vctl 1e15
+lcm1b  srv1 xota1.xotab.vctl 1e15
 
 * ----------------------------------------------------------------------------
 * Integrator 2 in ph2

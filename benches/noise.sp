@@ -6,6 +6,12 @@ noise : input-referred current noise of the TIA with the photodiode
 .include ../spice/tia_fb.spice
 .include tia_fixture.sp
 
+* Cs1 as drawn in the modulator, two units a side
+xcs1pa outp  vcm   sky130_fd_pr__cap_mim_m3_1 w=84.7 l=84.7
+xcs1pb outp  vcm   sky130_fd_pr__cap_mim_m3_1 w=84.7 l=84.7
+xcs1na outn  vcm   sky130_fd_pr__cap_mim_m3_1 w=84.7 l=84.7
+xcs1nb outn  vcm   sky130_fd_pr__cap_mim_m3_1 w=84.7 l=84.7
+
 .control
 set wr_singlescale
 set wr_vecnames

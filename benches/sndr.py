@@ -5,7 +5,6 @@
 
 import argparse
 import math
-import os
 import sys
 import time
 from dataclasses import replace
@@ -26,12 +25,25 @@ SIGNAL_HZ   = 650.0      # H2 and H3 fall in the band
 TCLK        = 1 / model.CLOCK_HZ
 SPICE_INIT  = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
-# Capacitor device lines of the modulator, a side each
+# Capacitor device lines of the modulator, a side each. Integrator 1 draws
+# each capacitor as two units.
 DSM_CAPACITORS = {
-    "cs1p": "xc1s1", "cs1n": "xc1s2", "cd1p": "xc1d1", "cd1n": "xc1d2", "ci1p": "xc1i1", "ci1n": "xc1i2",
-    "cs2p": "xc2s1", "cs2n": "xc2s2", "cd2p": "xc2d1", "cd2n": "xc2d2", "ci2p": "xc2i1", "ci2n": "xc2i2",
+    "cs1p": ("xc1s1a", "xc1s1b"), "cs1n": ("xc1s2a", "xc1s2b"),
+    "cd1p": ("xc1d1a", "xc1d1b"), "cd1n": ("xc1d2a", "xc1d2b"),
+    "ci1p": ("xc1i1a", "xc1i1b"), "ci1n": ("xc1i2a", "xc1i2b"),
+    "cs2p": ("xc2s1",), "cs2n": ("xc2s2",), "cd2p": ("xc2d1",), "cd2n": ("xc2d2",),
+    "ci2p": ("xc2i1",), "ci2n": ("xc2i2",),
 }
 MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# Bias of the OTA pair of integrator 1 and of integrator 2's OTA
+IBIAS1, IBIAS2 = "24u", "5u"
+
+# The chopper of OTA1 held in its straight state
+CHOPPER_HELD = "vdd 0 0 vdd"
+
+# Noise seeds of the model. The figure is the worst of them.
+SEEDS = tuple(range(1, 9))
 
 # Sampled-gain run, in clocks from the first rising edge. The OTAs' SC CMFB
 # has no DC state, so the first clocks kick VCM by up to 0.4 V, and the TIA's
@@ -65,30 +77,41 @@ def run_ngspice(folder, name, text):
 # Capacitors as drawn in the modulator
 # ----------------------------------------------------------------------------
 
-def dsm_capacitors():
-    """Parameters of each MIM capacitor line of spice/dsm.spice, by device name."""
-    path = ROOT / "spice" / "dsm.spice"
+def mim_lines(path, devices):
+    """Parameters of the named MIM capacitor lines of a netlist, by device name."""
     found = {}
     for line in path.read_text().splitlines():
         words = line.split("$")[0].split()
-        if words and words[0].lower() in DSM_CAPACITORS.values():
+        if words and words[0].lower() in devices:
             if len(words) < 5 or words[3] != MIM:
                 raise MeasurementError(f"{path}: {words[0]} is not a {MIM} with its size")
             found[words[0].lower()] = " ".join(words[4:])
-    missing = sorted(set(DSM_CAPACITORS.values()) - set(found))
+    missing = sorted(set(devices) - set(found))
     if missing:
         raise MeasurementError(f"{path} has no capacitor {', '.join(missing)}")
     return found
 
 
+def dsm_capacitors():
+    """Parameters of each MIM capacitor line of spice/dsm.spice, by device name."""
+    return mim_lines(ROOT / "spice" / "dsm.spice", [device for units in DSM_CAPACITORS.values() for device in units])
+
+
 def capacitor_lines():
-    """Each capacitor of the modulator on its own node, driven for an AC run."""
+    """Each capacitor of the modulator on its own node, its units together, driven for an AC run."""
     drawn = dsm_capacitors()
     lines = []
-    for name, device in DSM_CAPACITORS.items():
-        lines += [f"vcap_{name} node_{name} 0 dc 0 ac 1",
-                  f"xcap_{name} node_{name} 0 {MIM} {drawn[device]}"]
+    for name, units in DSM_CAPACITORS.items():
+        lines.append(f"vcap_{name} node_{name} 0 dc 0 ac 1")
+        lines += [f"xcap_{device} node_{name} 0 {MIM} {drawn[device]}" for device in units]
     return lines
+
+
+def cs1_load_lines():
+    """Cs1 as drawn in the modulator, from each TIA output to VCM."""
+    drawn = dsm_capacitors()
+    return [f"x{device}_load {output} vcm {MIM} {drawn[device]}"
+            for side, output in (("p", "outp"), ("n", "outn")) for device in DSM_CAPACITORS["cs1" + side]]
 
 
 # ----------------------------------------------------------------------------
@@ -105,37 +128,39 @@ def ota_dc_fixture():
     lines = ["vsup   vdd   0     {vdd}",
              "vsw    vsw   0     dc 0",
              "vcmo   vcmo  0     {vdd/2}",
-             "ibo1   vdd   ibo1  dc 12u",
-             "ibo2   vdd   ibo2  dc 5u"]
+             f"ibo1   vdd   ibo1  dc {IBIAS1}",
+             f"ibo2   vdd   ibo2  dc {IBIAS2}",
+             f"xo1    vdd 0 sn1 sp1 op1 on1 vcmo ibo1 0 0 {CHOPPER_HELD} ota_chopped",
+             "xo2    vdd 0 sp2 sn2 op2 on2 vcmo ibo2 0 0 ota"]
     for k in (1, 2):
-        lines += [f"xo{k}    vdd 0 sp{k} sn{k} op{k} on{k} vcmo ibo{k} 0 0 ota",
-                  f"ep{k}    sp{k}  on{k}  vsw 0  0.5",
-                  f"en{k}    sn{k}  op{k}  vsw 0 -0.5",
-                  f"bcm{k}   xo{k}.vctl 0 v = v(ibo{k}) + 0.5*(v(op{k})+v(on{k})) - v(vcmo)"]
+        lines += [f"ep{k}    sp{k}  on{k}  vsw 0  0.5",
+                  f"en{k}    sn{k}  op{k}  vsw 0 -0.5"]
+    for control in ("xo1.xotaa.vctl", "xo1.xotab.vctl"):
+        lines.append(f"bcm1{control[-6]}  {control} 0 v = v(ibo1) + 0.5*(v(op1)+v(on1)) - v(vcmo)")
+    lines.append("bcm2   xo2.vctl 0 v = v(ibo2) + 0.5*(v(op2)+v(on2)) - v(vcmo)")
     return lines
 
 
 def ota_noise_fixture():
     """Integrator 1 as it stands in ph2, for the noise at its summing node.
 
-    Cs1 returns to VCM and Cd1 to a rail, both on the summing node. The
-    capacitors are direct, without switches, so the run holds the OTA's noise
-    alone. Very large inductors give the DC point and are open in the band.
+    The OTA pair sits behind its chopper's switches, held in one state, as
+    drawn. Cs1 returns to VCM and Cd1 to a rail, both on the summing node.
+    The capacitors are direct, without the sampling switches, so the run
+    holds the noise of the OTAs and the chopper alone. Very large inductors
+    give the DC point and are open in the band.
     """
     drawn = dsm_capacitors()
-    ci, cs, cd = drawn["xc1i1"], drawn["xc1s1"], drawn["xc1d1"]
-    return ["vcmn   vcmn  0     dc {vdd/2} ac 1",
-            "ibn    vdd   ibn   dc 12u",
-            "xn1    vdd 0 tp tn top ton vcmn ibn 0 0 ota",
-            f"xncip  tn    top   {MIM} {ci}",
-            f"xncin  tp    ton   {MIM} {ci}",
-            f"xncsp  tn    vcmn  {MIM} {cs}",
-            f"xncsn  tp    vcmn  {MIM} {cs}",
-            f"xncdp  tn    0     {MIM} {cd}",
-            f"xncdn  tp    vdd   {MIM} {cd}",
-            "lnp    tn    top   1e12",
-            "lnn    tp    ton   1e12",
-            "bcmn   xn1.vctl 0 v = v(ibn) + 0.5*(v(top)+v(ton)) - v(vcmn)"]
+    lines = ["vcmn   vcmn  0     dc {vdd/2} ac 1",
+             f"ibn    vdd   ibn   dc {IBIAS1}",
+             f"xn1    vdd 0 tn tp top ton vcmn ibn 0 0 {CHOPPER_HELD} ota_chopped"]
+    for name, plates in (("ci1", ("tn top", "tp ton")), ("cs1", ("tn vcmn", "tp vcmn")), ("cd1", ("tn 0", "tp vdd"))):
+        for side, plate in zip("pn", plates):
+            lines += [f"xn{device}  {plate}  {MIM} {drawn[device]}" for device in DSM_CAPACITORS[name + side]]
+    lines += ["lnp    tn    top   1e12",
+              "lnn    tp    ton   1e12"]
+    lines += [f"bcmn{half}  xn1.xota{half}.vctl 0 v = v(ibn) + 0.5*(v(top)+v(ton)) - v(vcmn)" for half in "ab"]
+    return lines
 
 
 def sampling_fixture(code):
@@ -151,8 +176,8 @@ def sampling_fixture(code):
     lines = [f".param tclk = {TCLK}",
              "vsup   vdd   0     {vdd}",
              "ibias  vdd   ib    dc 5u",
-             "ibias1 vdd   ib1   dc 12u",
-             "ibias2 vdd   ib2   dc 5u",
+             f"ibias1 vdd   ib1   dc {IBIAS1}",
+             f"ibias2 vdd   ib2   dc {IBIAS2}",
              "rvcmt  vdd   vcm   50k",
              "rvcmb  vcm   0     50k",
              "cvcm   vcm   0     4p",
@@ -227,18 +252,19 @@ def simulate_ota_dc(folder):
     lines += [f"let {name} = imag(-i(vcap_{name})) / (2 * pi * 1meg)" for name in DSM_CAPACITORS]
     lines += [f'echo "{names}" > caps.txt', f'echo "{values}" >> caps.txt', ".endc"]
     (folder / "caps.txt").unlink(missing_ok=True)
-    run_ngspice(folder, "ota_dc", deck("sndr OTA transfer and capacitors", lines))
+    run_ngspice(folder, "ota_dc", deck("sndr OTA transfer and capacitors", lines, ["spice/dsm.spice"]))
 
 
 def simulate_noise(folder, vdd, code):
-    """TIA with Cs1 to 20 MHz and integrator 1 to 1 GHz, at the noise temperature."""
-    lines = ota_noise_fixture() + [".control"] + code_lines(code, vdd)
+    """TIA with the drawn Cs1 to 20 MHz and integrator 1 to 1 GHz, at the noise temperature."""
+    lines = ota_noise_fixture() + cs1_load_lines() + [".control"] + code_lines(code, vdd)
     lines += ["noise v(outp,outn) ipd dec 40 1 25meg", "setplot noise1"]
     lines += wrdata("tia_noise.txt", ["onoise_spectrum", "inoise_spectrum"])
     lines += ["noise v(tn,tp) vcmn dec 40 1 1.2g", "setplot noise3"]
     lines += wrdata("ota_noise.txt", ["onoise_spectrum"]) + [".endc"]
     run_ngspice(folder, "noise", deck("sndr noise at 85 C", lines,
-                                      ["spice/tia.spice", "benches/tia_fixture.sp"], temp=model.NOISE_TEMP))
+                                      ["spice/tia.spice", "spice/dsm.spice", "benches/tia_fixture.sp"],
+                                      temp=model.NOISE_TEMP))
 
 
 def simulate_comparator(folder):
@@ -253,12 +279,19 @@ def simulate_comparator(folder):
 
 def simulate_sampling(folder, code):
     lines, stop, windows = sampling_fixture(code)
-    nodes = ["xdsm.ph1e", "xdsm.a1p", "xdsm.b1p", "xdsm.a1n", "xdsm.b1n", "outp", "outn"]
-    lines += [".control", "save " + " ".join(f"v({node})" for node in nodes), f"tran 100n {stop}",
+    nodes = ["xdsm.ph1e", "xdsm.ph2", "xdsm.a1p", "xdsm.b1p", "xdsm.a1n", "xdsm.b1n", "outp", "outn",
+             "xdsm.chs", "xdsm.chx", "bs"]
+    # A 10 ns step limit, because longer steps let the comparator's latch
+    # flip within one step in mid-ph2 (section on held samples, design notes).
+    lines += [".control", "save " + " ".join(f"v({node})" for node in nodes), f"tran 10n {stop} 0 10n",
               "let ph1e = v(xdsm.ph1e)",
+              "let ph2 = v(xdsm.ph2)",
               "let vcs1 = v(xdsm.a1p) - v(xdsm.b1p) - v(xdsm.a1n) + v(xdsm.b1n)",
-              "let vtia = v(outp) - v(outn)"]
-    lines += wrdata("sampling.txt", ["ph1e", "vcs1", "vtia"]) + [".endc"]
+              "let vtia = v(outp) - v(outn)",
+              "let chs = v(xdsm.chs)",
+              "let chx = v(xdsm.chx)",
+              "let bs = v(bs)"]
+    lines += wrdata("sampling.txt", ["ph1e", "ph2", "vcs1", "vtia", "chs", "chx", "bs"]) + [".endc"]
     write_values(folder / "sampling_setup.txt", windows)
     run_ngspice(folder, "sampling", deck("sndr sampled gain", lines,
                                          ["spice/tia.spice", "spice/dsm.spice"]))
@@ -318,21 +351,36 @@ def without(params, loss):
     return replace(params, **changes)
 
 
-def report(params, seed):
+def worst_of_seeds(params, seeds=SEEDS, **options):
+    """The run of each seed, and the index of the worst."""
+    runs = [model_sndr(params, seed=seed, **options) for seed in seeds]
+    worst = min(range(len(runs)), key=lambda k: runs[k][0].sndr_db)
+    return runs, worst
+
+
+def report(params, seeds=SEEDS):
     """Every figure of the model run at -6 dBFS, each on its own line."""
     for name, figure in params.sources.items():
         if name.endswith("_pa"):
             continue
         print(f"{name} = {figure:.6g}")
+    if params.chop_pattern is None:
+        print("chopper: the transistor run shows no clean periodic swap, so OTA1's noise is taken unchopped")
     print("noise: estimates from .noise at 85 C and kT/C, because ngspice has no periodic noise "
           "analysis and its devices are silent in transient")
-    for name in ("tia_noise_bench_pa", "tia_pa", "tia_alias_pa", "ktc_pa", "ota_pa"):
+    for name in ("tia_noise_bench_pa", "tia_pa", "tia_alias_pa", "ktc_pa", "ota_pa", "held_pa"):
         print(f"{name} = {params.sources[name]:.4g}")
 
+    runs, worst = worst_of_seeds(params, seeds)
+    seed = seeds[worst]
+    spectrum, peaks = runs[worst]
     quiet, _ = model_sndr(params, seed=seed, noise=False)
-    spectrum, peaks = model_sndr(params, seed=seed)
     quant = noise_pa(params, quiet)
-    parts = [params.sources[name] for name in ("tia_pa", "tia_alias_pa", "ktc_pa", "ota_pa")] + [quant]
+    parts = [params.sources[name] for name in ("tia_pa", "tia_alias_pa", "ktc_pa", "ota_pa", "held_pa")] + [quant]
+    for k, (run, _) in zip(seeds, runs):
+        print(f"sndr_seed{k}_db = {run.sndr_db:.2f}")
+    print(f"sndr_mean_db = {np.mean([run.sndr_db for run, _ in runs]):.2f}")
+    print(f"worst_seed = {seed}")
     print(f"quant_pa = {quant:.4g}")
     print(f"rss_pa = {math.sqrt(sum(part ** 2 for part in parts)):.4g}")
     print(f"total_pa = {noise_pa(params, spectrum):.4g}")
@@ -340,11 +388,11 @@ def report(params, seed):
     print(f"y1_peak_v = {peaks[0]:.4g}")
     print(f"y2_peak_v = {peaks[1]:.4g}")
 
-    # each loss of the loop, taken out alone
+    # each loss of the loop, taken out alone, at the worst seed
     for loss in ("ota_curve", "ota_gain", "comparator_offset", "sampled_gain", "tia_residual"):
         alone, _ = model_sndr(without(params, loss), seed=seed)
         print(f"sndr_without_{loss}_db = {alone.sndr_db:.2f}")
-    for name in ("tia", "tia_alias", "ktc", "ota"):
+    for name in ("tia", "tia_alias", "ktc", "ota", "held"):
         alone, _ = model_sndr(params.without_noise(name), seed=seed)
         print(f"sndr_without_{name}_noise_db = {alone.sndr_db:.2f}")
     ideal, _ = model_sndr(params.without_errors(), seed=seed)
@@ -356,19 +404,22 @@ def report(params, seed):
 # Records outside CI
 # ----------------------------------------------------------------------------
 
-def write_level_sweep(params, path, seed, levels=range(-80, 1, 5)):
+def write_level_sweep(params, path, seeds=SEEDS, levels=range(-80, 1, 5)):
+    """SNDR against input level, the worst of the seeds at each level."""
     rows = ["level_dbfs,sndr_db"]
     for level in levels:
-        spectrum, _ = model_sndr(params, level_dbfs=level, seed=seed)
+        runs, worst = worst_of_seeds(params, seeds, level_dbfs=level)
+        spectrum = runs[worst][0]
         rows.append(f"{level},{spectrum.sndr_db:.3f}")
-        print(f"level {level:+4d} dBFS: sndr {spectrum.sndr_db:.2f} dB")
+        print(f"level {level:+4d} dBFS: sndr {spectrum.sndr_db:.2f} dB (seed {seeds[worst]})")
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(rows) + "\n")
 
 
-def write_spectrum(params, path, seed):
-    """Power in each bin up to 32 kHz, against a full-scale input sine."""
-    spectrum, _ = model_sndr(params, seed=seed)
+def write_spectrum(params, path, seeds=SEEDS):
+    """Power in each bin up to 32 kHz at the worst seed, against a full-scale input sine."""
+    runs, worst = worst_of_seeds(params, seeds)
+    spectrum = runs[worst][0]
     scale = model.bits_to_input(params) ** 2 / (model.FULL_SCALE_A ** 2 / 2)
     keep = (spectrum.frequency > 0) & (spectrum.frequency <= 32e3)
     rows = ["frequency_hz,psd_dbfs"]
@@ -376,7 +427,7 @@ def write_spectrum(params, path, seed):
              for f, p in zip(spectrum.frequency[keep], spectrum.power[keep])]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(rows) + "\n")
-    print(f"spectrum: {keep.sum()} bins of {spectrum.frequency[1]:.4f} Hz, sndr {spectrum.sndr_db:.2f} dB")
+    print(f"spectrum: {keep.sum()} bins of {spectrum.frequency[1]:.4f} Hz, seed {seeds[worst]}, sndr {spectrum.sndr_db:.2f} dB")
 
 
 def main():
@@ -385,7 +436,6 @@ def main():
     parser.add_argument("--levels", type=Path, help="CSV of SNDR against input level")
     parser.add_argument("--spectrum", type=Path, help="CSV of the output spectrum at -6 dBFS")
     options = parser.parse_args()
-    seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     start = time.monotonic()
 
     if options.tables:
@@ -398,17 +448,17 @@ def main():
     params = model.params_from_tables(folder)
     if options.levels or options.spectrum:
         if options.levels:
-            write_level_sweep(params, options.levels, seed)
+            write_level_sweep(params, options.levels)
         if options.spectrum:
-            write_spectrum(params, options.spectrum, seed)
+            write_spectrum(params, options.spectrum)
         return
 
-    print(f"seed = {seed}")
+    print(f"seeds = {len(SEEDS)}")
     print(f"clocks = {CLOCKS}")
     print(f"level_dbfs = {LEVEL_DBFS:g}")
     print(f"amplitude_na = {model.amplitude_at(LEVEL_DBFS) * 1e9:.2f}")
     print(f"signal_hz = {model.coherent_frequency(SIGNAL_HZ, CLOCKS):.4f}")
-    spectrum = report(params, seed)
+    spectrum = report(params)
     print(f"sndr_db = {spectrum.sndr_db:.2f}")
     print(f"bench_seconds = {time.monotonic() - start:.1f}")
 

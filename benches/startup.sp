@@ -1,118 +1,112 @@
-Bias start-up from supply ramps of 1 us, 100 us and 1 ms and after a dip
+Bias start-up from supply ramps and dips against a forced-start copy
 * ============================================================================
-* startup.sp : bias block started by supply ramps and a dip
+* startup.sp : bias block started by supply ramps and dips
 * ============================================================================
 
 * ----------------------------------------------------------------------------
-* Supplies
+* Timing
 * ----------------------------------------------------------------------------
-vfast   fast_source  0             pwl(0 0 1u {vdd})
-rfast   fast_source  vdd_fast      10
-vslow   slow_source  0             pwl(0 0 100u {vdd})
-rslow   slow_source  vdd_slow      10
-vlong   long_source  0             pwl(0 0 1m {vdd})
-rlong   long_source  vdd_long      10
+* Every case is read 50 us after its ramp ends or its rail is back. A dip
+* is judged against the same copy just before the rail falls.
+.param tfast   = 1u
+.param tslow   = 100u
+.param tlong   = 1m
+.param tfirst  = 10u
+.param tdip    = 200u
+.param vpart   = 1.2
+.param tread   = 50u
+.param tstop   = {tlong + tread + 10u}
 
-* The dip falls in 10 us and rises in 10 us, the edges of a regulator whose
-* output capacitance is drained by the load and recharged at its current
-* limit. The rail sits at 0 V from 210 us to 230 us.
-vdip    dip_source   0             pwl(0 0 10u {vdd} 200u {vdd} 210u 0 230u 0 240u {vdd})
-rdip    dip_source   vdd_dip       10
-
-* ----------------------------------------------------------------------------
-* Fast ramp
-* ----------------------------------------------------------------------------
-xfast   vdd_fast  0  tia_fast  ota1_fast  ota2_fast  vcm_fast  bias
-
-* consumer mirror inputs, IBOTA1 load at the same current density
-vtfast  tia_fast        tia_load_fast   0
-vafast  ota1_fast       ota1_load_fast  0
-vbfast  ota2_fast       ota2_load_fast  0
-xltf    tia_load_fast   tia_load_fast   0  0  sky130_fd_pr__nfet_01v8  w=2    l=2  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xlaf    ota1_load_fast  ota1_load_fast  0  0  sky130_fd_pr__nfet_01v8  w=4.8  l=2  ad=1.392  as=1.392  pd=10.18  ps=10.18
-xlbf    ota2_load_fast  ota2_load_fast  0  0  sky130_fd_pr__nfet_01v8  w=2    l=2  ad=0.58   as=0.58   pd=4.58   ps=4.58
-cvf     vcm_fast        0               4p
+.csparam read_fast    = {tfast + tread}
+.csparam read_slow    = {tslow + tread}
+.csparam read_long    = {tlong + tread}
+.csparam read_first   = {tfirst + tread}
+.csparam before_dip   = {tdip - 1u}
+.csparam read_dip     = {tdip + 40u + tread}
+.csparam read_partial = {tdip + 22u + tread}
+.csparam tstop        = {tstop}
 
 * ----------------------------------------------------------------------------
-* Slow ramp
+* Supplies, each through 10 ohm
 * ----------------------------------------------------------------------------
-xslow   vdd_slow  0  tia_slow  ota1_slow  ota2_slow  vcm_slow  bias
+vfast    fast_source     0  pwl(0 0 {tfast} {vdd})
+rfast    fast_source     vdd_fast     10
+vslow    slow_source     0  pwl(0 0 {tslow} {vdd})
+rslow    slow_source     vdd_slow     10
+vlong    long_source     0  pwl(0 0 {tlong} {vdd})
+rlong    long_source     vdd_long     10
 
-vtslow  tia_slow        tia_load_slow   0
-vaslow  ota1_slow       ota1_load_slow  0
-vbslow  ota2_slow       ota2_load_slow  0
-xlts    tia_load_slow   tia_load_slow   0  0  sky130_fd_pr__nfet_01v8  w=2    l=2  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xlas    ota1_load_slow  ota1_load_slow  0  0  sky130_fd_pr__nfet_01v8  w=4.8  l=2  ad=1.392  as=1.392  pd=10.18  ps=10.18
-xlbs    ota2_load_slow  ota2_load_slow  0  0  sky130_fd_pr__nfet_01v8  w=2    l=2  ad=0.58   as=0.58   pd=4.58   ps=4.58
-cvs     vcm_slow        0               4p
+* The full dip falls in 10 us and rises in 10 us, the edges of a regulator
+* whose output capacitance is drained by the load and recharged at its
+* current limit. The rail sits at 0 V from 210 us to 230 us.
+vdip     dip_source      0  pwl(0 0 {tfirst} {vdd} {tdip} {vdd} {tdip + 10u} 0 {tdip + 30u} 0 {tdip + 40u} {vdd})
+rdip     dip_source      vdd_dip      10
 
-* ----------------------------------------------------------------------------
-* Ramp of 1 ms
-* ----------------------------------------------------------------------------
-xlong   vdd_long  0  tia_long  ota1_long  ota2_long  vcm_long  bias
+* partial dip to 1.2 V for 20 us, 1 us edges
+vpartial partial_source  0  pwl(0 0 {tfirst} {vdd} {tdip} {vdd} {tdip + 1u} {vpart} {tdip + 21u} {vpart} {tdip + 22u} {vdd})
+rpartial partial_source  vdd_partial  10
 
-vtlong  tia_long        tia_load_long   0
-valong  ota1_long       ota1_load_long  0
-vblong  ota2_long       ota2_load_long  0
-xltl    tia_load_long   tia_load_long   0  0  sky130_fd_pr__nfet_01v8  w=2    l=2  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xlal    ota1_load_long  ota1_load_long  0  0  sky130_fd_pr__nfet_01v8  w=4.8  l=2  ad=1.392  as=1.392  pd=10.18  ps=10.18
-xlbl    ota2_load_long  ota2_load_long  0  0  sky130_fd_pr__nfet_01v8  w=2    l=2  ad=0.58   as=0.58   pd=4.58   ps=4.58
-cvl     vcm_long        0               4p
+vforced  forced_source   0  dc {vdd}
+rforced  forced_source   vdd_forced   10
 
 * ----------------------------------------------------------------------------
-* Dip after start
+* Bias copies with their consumer loads
 * ----------------------------------------------------------------------------
-xdip    vdd_dip  0  tia_dip  ota1_dip  ota2_dip  vcm_dip  bias
+* Each copy drives diode loads at the current density of the consumers'
+* mirror inputs.
+.subckt loaded_bias supply
+xbias   supply  0  tia  ota1  ota2  vcm  bias
+vtia    tia     tia_load   0
+vota1   ota1    ota1_load  0
+vota2   ota2    ota2_load  0
+xltia   tia_load   tia_load   0  0  sky130_fd_pr__nfet_01v8  w=2    l=2  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xlota1  ota1_load  ota1_load  0  0  sky130_fd_pr__nfet_01v8  w=9.6  l=2  ad=2.784  as=2.784  pd=19.78  ps=19.78
+xlota2  ota2_load  ota2_load  0  0  sky130_fd_pr__nfet_01v8  w=2    l=2  ad=0.58   as=0.58   pd=4.58   ps=4.58
+cvcm    vcm     0          4p
+.ends loaded_bias
 
-vtdip   tia_dip         tia_load_dip    0
-vadip   ota1_dip        ota1_load_dip   0
-vbdip   ota2_dip        ota2_load_dip   0
-xltd    tia_load_dip    tia_load_dip    0  0  sky130_fd_pr__nfet_01v8  w=2    l=2  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xlad    ota1_load_dip   ota1_load_dip   0  0  sky130_fd_pr__nfet_01v8  w=4.8  l=2  ad=1.392  as=1.392  pd=10.18  ps=10.18
-xlbd    ota2_load_dip   ota2_load_dip   0  0  sky130_fd_pr__nfet_01v8  w=2    l=2  ad=0.58   as=0.58   pd=4.58   ps=4.58
-cvd     vcm_dip         0               4p
+xfast     vdd_fast     loaded_bias
+xslow     vdd_slow     loaded_bias
+xlong     vdd_long     loaded_bias
+xdip      vdd_dip      loaded_bias
+xpartial  vdd_partial  loaded_bias
+xforced   vdd_forced   loaded_bias
+
+* Forced start. 1 uA into the loop node for the first 5 us starts this copy
+* without its own kick, so its current is the block's started operating
+* point at the corner, whatever the start-up circuit does.
+iforce   0  xforced.xbias.loop  pwl(0 1u 5u 1u 6u 0)
 
 * ----------------------------------------------------------------------------
-* Ramps and figures
+* Run and readings
 * ----------------------------------------------------------------------------
-* The results are resampled on a 1 us grid and read by index, so that no
-* measure line prints a stray figure. Each ramp is read 50 us and 500 us
-* after its end, and the dip 50 us and 500 us after the rail is back.
 .control
 set num_threads=1
-save i(vtfast) i(vafast) i(vbfast) i(vtslow) i(vtlong) i(vtdip) i(vfast) v(vcm_fast)
+save i(v.xfast.vtia) i(v.xslow.vtia) i(v.xlong.vtia) i(v.xdip.vtia) i(v.xpartial.vtia) i(v.xforced.vtia) i(v.xforced.vota1) i(v.xforced.vota2) i(vforced) v(xforced.vcm)
+tran 1u $&tstop 0 0.1u
 
-tran 1u 1550u 0 0.1u
-linearize
+let fast     = i(v.xfast.vtia)
+let slow     = i(v.xslow.vtia)
+let long     = i(v.xlong.vtia)
+let dip      = i(v.xdip.vtia)
+let partial  = i(v.xpartial.vtia)
+let forced   = i(v.xforced.vtia)
+let ota1     = i(v.xforced.vota1)
+let ota2     = i(v.xforced.vota2)
+let supply   = -i(vforced)
+let vcm      = v(xforced.vcm)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt fast slow long dip partial forced ota1 ota2 supply vcm
 
-let early_fast     = i(vtfast)[51]
-let started_fast   = i(vtfast)[501]
-let early_slow     = i(vtslow)[150]
-let started_slow   = i(vtslow)[600]
-let early_long     = i(vtlong)[1050]
-let started_long   = i(vtlong)[1500]
-let early_dip      = i(vtdip)[290]
-let started_dip    = i(vtdip)[740]
-let ratio_fast     = early_fast / started_fast
-let ratio_slow     = early_slow / started_slow
-let ratio_long     = early_long / started_long
-let ratio_dip      = early_dip / started_dip
-
-let tia_current    = started_fast * 1e6
-let ota1_current   = i(vafast)[501] * 1e6
-let ota2_current   = i(vbfast)[501] * 1e6
-let supply_current = -i(vfast)[501] * 1e6
-let vcm_started    = v(vcm_fast)[501]
-
-echo "ratio = $&ratio_fast"
-echo "ratio = $&ratio_slow"
-echo "ratio = $&ratio_long"
-echo "ratio = $&ratio_dip"
-echo "ib_ua = $&tia_current"
-echo "iota1_ua = $&ota1_current"
-echo "iota2_ua = $&ota2_current"
-echo "idd_ua = $&supply_current"
-echo "vcm_v = $&vcm_started"
+* start: case, column, read; dip: case, column, before, read
+echo "start fast_ramp fast $&read_fast" > startup_setup.txt
+echo "start slow_ramp slow $&read_slow" >> startup_setup.txt
+echo "start long_ramp long $&read_long" >> startup_setup.txt
+echo "start dip_first_start dip $&read_first" >> startup_setup.txt
+echo "start partial_first_start partial $&read_first" >> startup_setup.txt
+echo "dip full_dip dip $&before_dip $&read_dip" >> startup_setup.txt
+echo "dip partial_dip partial $&before_dip $&read_partial" >> startup_setup.txt
 .endc
 
 .end

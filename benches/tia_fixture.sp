@@ -1,7 +1,8 @@
 * ============================================================================
 * tia_fixture.sp : photodiode, bias and load around the TIA
 * ============================================================================
-* Included by the TIA benches after spice/tia.spice.
+* Included by the TIA benches after spice/tia.spice. A bench whose run sees
+* the modulator's load adds Cs1 itself.
 
 * ----------------------------------------------------------------------------
 * Supply, bias and common mode
@@ -29,11 +30,9 @@ vd4    d4    0     dc 0
 vd5    d5    0     dc 0
 
 * ----------------------------------------------------------------------------
-* TIA and its sampling load
+* TIA
 * ----------------------------------------------------------------------------
 xtia   vdd 0 iinp iinn outp outn vcm ib d0 d1 d2 d3 d4 d5 tia
-cs1p   outp  vcm   14p
-cs1n   outn  vcm   14p
 
 * Start at mid-supply so that the first point converges without gmin
 * stepping. After a gmin-stepped first point, ngspice predicts every later

@@ -22,7 +22,9 @@ vd5       d5        0         dc 0
 * double-injection method come from a single AC analysis. Each probe sits
 * between a tia_amp output and the tia_fb output that it drives, with Cs1
 * on the tia_fb side. Common and differential mode differ only in the
-* phase of the second injection.
+* phase of the second injection. Cs1 is an ideal 28.8 pF a side, its drawn
+* value at typical, so that alter can take it out. The corners move the
+* drawn MIM by about 11 %, against the 100 pF a side of Co and Cf.
 
 * ----------------------------------------------------------------------------
 * Copy dv, differential mode, voltage injection
@@ -37,8 +39,8 @@ xamp_dv   vdd 0 iinp_dv iinn_dv ap_dv an_dv vcm_dv ib_dv d0 d1 d2 d3 d4 d5 tia_a
 xfb_dv    iinp_dv iinn_dv fp_dv fn_dv 0 tia_fb
 vprp_dv   fp_dv     ap_dv     dc 0 ac 1 0
 vprn_dv   fn_dv     an_dv     dc 0 ac 1 180
-cs1p_dv   fp_dv     vcm_dv    14p
-cs1n_dv   fn_dv     vcm_dv    14p
+cs1p_dv   fp_dv     vcm_dv    28.8p
+cs1n_dv   fn_dv     vcm_dv    28.8p
 .nodeset v(ap_dv)={vdd/2} v(an_dv)={vdd/2} v(iinp_dv)={vdd/2} v(iinn_dv)={vdd/2}
 
 * ----------------------------------------------------------------------------
@@ -56,8 +58,8 @@ vprp_di   fp_di     ap_di     dc 0
 vprn_di   fn_di     an_di     dc 0
 iinjp_di  0         ap_di     dc 0 ac 1 0
 iinjn_di  0         an_di     dc 0 ac 1 180
-cs1p_di   fp_di     vcm_di    14p
-cs1n_di   fn_di     vcm_di    14p
+cs1p_di   fp_di     vcm_di    28.8p
+cs1n_di   fn_di     vcm_di    28.8p
 .nodeset v(ap_di)={vdd/2} v(an_di)={vdd/2} v(iinp_di)={vdd/2} v(iinn_di)={vdd/2}
 
 * ----------------------------------------------------------------------------
@@ -73,8 +75,8 @@ xamp_cv   vdd 0 iinp_cv iinn_cv ap_cv an_cv vcm_cv ib_cv d0 d1 d2 d3 d4 d5 tia_a
 xfb_cv    iinp_cv iinn_cv fp_cv fn_cv 0 tia_fb
 vprp_cv   fp_cv     ap_cv     dc 0 ac 1 0
 vprn_cv   fn_cv     an_cv     dc 0 ac 1 0
-cs1p_cv   fp_cv     vcm_cv    14p
-cs1n_cv   fn_cv     vcm_cv    14p
+cs1p_cv   fp_cv     vcm_cv    28.8p
+cs1n_cv   fn_cv     vcm_cv    28.8p
 .nodeset v(ap_cv)={vdd/2} v(an_cv)={vdd/2} v(iinp_cv)={vdd/2} v(iinn_cv)={vdd/2}
 
 * ----------------------------------------------------------------------------
@@ -92,8 +94,8 @@ vprp_ci   fp_ci     ap_ci     dc 0
 vprn_ci   fn_ci     an_ci     dc 0
 iinjp_ci  0         ap_ci     dc 0 ac 1 0
 iinjn_ci  0         an_ci     dc 0 ac 1 0
-cs1p_ci   fp_ci     vcm_ci    14p
-cs1n_ci   fn_ci     vcm_ci    14p
+cs1p_ci   fp_ci     vcm_ci    28.8p
+cs1n_ci   fn_ci     vcm_ci    28.8p
 .nodeset v(ap_ci)={vdd/2} v(an_ci)={vdd/2} v(iinp_ci)={vdd/2} v(iinn_ci)={vdd/2}
 
 .control

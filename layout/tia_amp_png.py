@@ -31,4 +31,4 @@ while not layer.at_end():
 
 view.max_hier()
 view.zoom_fit()
-view.save_image(PNG, 1000, 520)
+view.save_image(PNG, 1000, 640)

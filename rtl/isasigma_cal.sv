@@ -19,18 +19,68 @@ module isasigma_cal (
     // Schedule
     // ------------------------------------------------------------------------
 
-    localparam logic [11:0] HOLD_LAST   = 12'd3;
+    localparam logic [11:0] HOLD_LAST   = 12'd7;
     localparam logic [11:0] WAIT_LAST   = 12'd63;
     localparam logic [11:0] STEP_LAST   = 12'd1023;
     localparam logic [11:0] FINAL_LAST  = 12'd4095;
     localparam logic [10:0] STEP_MID    = 11'd512;
-    localparam logic [12:0] FINAL_LOW   = 13'd2025;    // 2048 - 23
-    localparam logic [12:0] FINAL_HIGH  = 13'd2071;    // 2048 + 23
+    localparam logic [12:0] FINAL_MID   = 13'd2048;
+    localparam logic [12:0] OK_BAND     = 13'd23;
+    localparam logic [12:0] FINAL_LOW   = FINAL_MID - OK_BAND;
+    localparam logic [12:0] FINAL_HIGH  = FINAL_MID + OK_BAND;
     localparam logic [5:0]  CODE_RESET  = 6'd32;
     localparam logic [5:0]  FIRST_TRIAL = 6'd32;      // bit 5 on an empty base
 
     typedef enum logic [1:0] {IDLE, HOLD, WAIT, COUNT} phase_t;
-    typedef enum logic [1:0] {SEARCH, NEIGHBOUR, FINAL, APPLY} stage_t;
+    typedef enum logic [2:0] {SEARCH, NEIGHBOUR, FINAL, APPLY, LOAD} stage_t;
+
+    // ------------------------------------------------------------------------
+    // Reset and command synchronisers
+    // ------------------------------------------------------------------------
+
+    // rst_n clears the synchroniser at once, so hold rises without a clock.
+    // The release reaches the state two edges later, at one edge for all.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    // Bit 2 of each is the level at the previous edge, for the edge detector.
+    logic [2:0] cal_sync;
+    logic [2:0] load_sync;
+    logic       cal_rise;
+    logic       load_rise;
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            cal_sync  <= 3'b000;
+            load_sync <= 3'b000;
+        end else begin
+            cal_sync  <= {cal_sync[1:0], cal};
+            load_sync <= {load_sync[1:0], load};
+        end
+    end
+
+    assign cal_rise  = cal_sync[1] && !cal_sync[2];
+    assign load_rise = load_sync[1] && !load_sync[2];
+
+    // code_in is taken one edge before the load acts. By then load has been
+    // high for over a clock, so code_in has settled and this flop is clean.
+    logic [5:0] code_sample;
+
+    always_ff @(posedge clk)
+        code_sample <= code_in;
+
+    // ------------------------------------------------------------------------
+    // Window result
+    // ------------------------------------------------------------------------
 
     phase_t      phase;
     stage_t      stage;
@@ -40,11 +90,6 @@ module isasigma_cal (
     logic [5:0]  base;
     logic [10:0] held_count;
     logic        held_upper;
-    logic        cal_seen;
-
-    // ------------------------------------------------------------------------
-    // Window result
-    // ------------------------------------------------------------------------
 
     // The last bit of a window is added here, so the next code is applied at
     // the same edge and the windows follow each other without a gap.
@@ -57,7 +102,6 @@ module isasigma_cal (
     logic [10:0] distance_held;
     logic [5:0]  nearer;
     logic        final_ok;
-    logic        cal_rise;
 
     assign total      = ones + {12'd0, bs};
     assign step_count = total[10:0];
@@ -77,14 +121,13 @@ module isasigma_cal (
     end
 
     assign final_ok = total >= FINAL_LOW && total <= FINAL_HIGH;
-    assign cal_rise = cal && !cal_seen;
 
     // ------------------------------------------------------------------------
     // Sequencer
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             code       <= CODE_RESET;
             done       <= 1'b0;
             ok         <= 1'b0;
@@ -97,17 +140,14 @@ module isasigma_cal (
             base       <= 6'd0;
             held_count <= 11'd0;
             held_upper <= 1'b0;
-            cal_seen   <= 1'b0;
         end else begin
-            cal_seen <= cal;
-
-            if (load) begin
-                code  <= code_in;
+            if (load_rise) begin
+                code  <= code_sample;
                 done  <= 1'b0;
                 ok    <= 1'b0;
                 hold  <= 1'b1;
                 phase <= HOLD;
-                stage <= APPLY;
+                stage <= LOAD;
                 timer <= HOLD_LAST;
             end else if (cal_rise) begin
                 code      <= FIRST_TRIAL;
@@ -133,7 +173,8 @@ module isasigma_cal (
                     WAIT:
                         if (timer == 12'd0) begin
                             ones <= 13'd0;
-                            if (stage == APPLY) begin
+                            if (stage == APPLY || stage == LOAD) begin
+                                done  <= stage == LOAD;
                                 phase <= IDLE;
                             end else begin
                                 phase <= COUNT;

@@ -50,9 +50,9 @@ xmd     kick          mirror_gate   VDD          VDD  sky130_fd_pr__pfet_01v8_lv
 xmt     tia_source    mirror_gate   VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  w=16    l=1    ad=4.64    as=4.64    pd=32.58  ps=32.58
 xmtc    IBTIA         cascode_gate  tia_source   VDD  sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5  ad=4.64    as=4.64    pd=32.58  ps=32.58
 
-* 12 uA, 4.8 units
-xmo1    ota1_source   mirror_gate   VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  w=38.4  l=1    ad=11.136  as=11.136  pd=77.38  ps=77.38
-xmo1c   IBOTA1        cascode_gate  ota1_source  VDD  sky130_fd_pr__pfet_01v8_lvt  w=38.4  l=0.5  ad=11.136  as=11.136  pd=77.38  ps=77.38
+* 24 uA, 9.6 units, for the OTA pair of integrator 1
+xmo1    ota1_source   mirror_gate   VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  w=76.8  l=1    ad=22.272  as=22.272  pd=154.18 ps=154.18
+xmo1c   IBOTA1        cascode_gate  ota1_source  VDD  sky130_fd_pr__pfet_01v8_lvt  w=76.8  l=0.5  ad=22.272  as=22.272  pd=154.18 ps=154.18
 
 * 5 uA, two units
 xmo2    ota2_source   mirror_gate   VDD          VDD  sky130_fd_pr__pfet_01v8_lvt  w=16    l=1    ad=4.64    as=4.64    pd=32.58  ps=32.58

@@ -108,8 +108,9 @@ def tied():
 
 
 def test_search_lengths_match_the_model(tied):
-    assert cal_sim.calibration_clocks() == tied.clocks == 11808
-    assert reference_calibration(cal_sim.StuckStream(1), 0.0).clocks == 11808 - STEP
+    assert STEP == 1096
+    assert cal_sim.calibration_clocks() == tied.clocks == 11840
+    assert reference_calibration(cal_sim.StuckStream(1), 0.0).clocks == 11840 - STEP
 
 
 def test_ideal_trace_passes(tied):
@@ -149,12 +150,12 @@ def test_unknown_output_fails(tied):
     assert cal_sim.search_problems(tied, trace) == ["an output is unknown during the search"]
 
 
-@pytest.mark.parametrize("high", [3, 5])
-def test_hold_of_other_length_fails(high):
+@pytest.mark.parametrize("high, problems", [(4, 1), (7, 1), (8, 0), (9, 1)])
+def test_hold_of_other_length_fails(high, problems):
     trace = cal_sim.Trace()
-    for edge in range(12):
+    for edge in range(16):
         trace.add({"code": 32, "done": 0, "ok": 0, "hold": int(edge < high)})
-    assert len(cal_sim.hold_problems(trace)) == 1
+    assert len(cal_sim.hold_problems(trace)) == problems
 
 
 # ----------------------------------------------------------------------------
@@ -168,18 +169,54 @@ def levels(codes, holds, done=0, ok=0):
     return trace
 
 
-def test_load_holds_four_and_keeps_its_code():
-    assert cal_sim.load_problems(levels([17] * 10, [1] * 4 + [0] * 6), 17) == []
-    assert cal_sim.load_problems(levels([17] * 10, [1] * 4 + [0] * 6), 18) != []
-    assert cal_sim.load_problems(levels([17] * 10, [1] * 4 + [0] * 6, done=1), 17) != []
-    assert cal_sim.load_problems(levels([17] * 10, [1] * 3 + [0] * 7), 17) != []
+def loaded(code=17, hold=8, done_from=72, ok=0, length=80):
+    trace = levels([code] * length, [1] * hold + [0] * (length - hold), ok=ok)
+    trace.done = [int(edge >= done_from) for edge in range(length)]
+    return trace
 
 
-def test_release_drops_hold_at_edge_4():
-    assert cal_sim.release_problems(levels([32] * 8, [1] * 3 + [0] * 5)) == []
-    assert cal_sim.release_problems(levels([32] * 8, [1] * 4 + [0] * 4)) != []
-    assert cal_sim.release_problems(levels([32] * 8, [0] * 8)) != []
-    assert cal_sim.release_problems(levels([31] * 8, [1] * 3 + [0] * 5)) != []
+def test_load_holds_eight_then_raises_done_after_the_wait():
+    assert HOLD == 8 and WAIT == 64
+    assert cal_sim.load_problems(loaded(), 17) == []
+    assert cal_sim.load_problems(loaded(), 18) != []
+    assert cal_sim.load_problems(loaded(hold=4), 17) != []
+    assert cal_sim.load_problems(loaded(ok=1), 17) != []
+
+
+@pytest.mark.parametrize("done_from", [0, 71, 73, 80])
+def test_load_with_done_at_another_edge_fails(done_from):
+    assert any("done" in problem for problem in cal_sim.load_problems(loaded(done_from=done_from), 17))
+
+
+def test_load_trace_that_ends_before_done_fails():
+    assert any("ends" in problem for problem in cal_sim.load_problems(loaded(length=72), 17))
+
+
+def test_release_drops_hold_after_the_synchroniser_and_the_hold():
+    assert cal_sim.release_problems(levels([32] * 16, [1] * 9 + [0] * 7)) == []
+    assert cal_sim.release_problems(levels([32] * 16, [1] * 7 + [0] * 9)) != []
+    assert cal_sim.release_problems(levels([32] * 16, [1] * 10 + [0] * 6)) != []
+    assert cal_sim.release_problems(levels([32] * 16, [0] * 16)) != []
+    assert cal_sim.release_problems(levels([31] * 16, [1] * 9 + [0] * 7)) != []
+
+
+# ----------------------------------------------------------------------------
+# Inputs near a clock edge
+# ----------------------------------------------------------------------------
+
+def test_allowed_starts_before_at_and_after_the_edge():
+    assert cal_sim.allowed_starts(1, 2, -1.0) == [3]
+    assert cal_sim.allowed_starts(1, 2, 0.0) == [3, 4]
+    assert cal_sim.allowed_starts(1, 2, 1.0) == [4]
+    assert cal_sim.allowed_starts(0, 4, -0.5) == [4]
+
+
+def test_start_outside_the_allowed_edges_fails():
+    assert cal_sim.start_problems(3, [3, 4], "cal") == []
+    assert cal_sim.start_problems(4, [3, 4], "cal") == []
+    assert cal_sim.start_problems(2, [3], "cal") != []
+    assert cal_sim.start_problems(4, [3], "cal") != []
+    assert cal_sim.start_problems(None, [3], "cal") == ["cal was never taken"]
 
 
 def test_reset_values():
@@ -197,6 +234,53 @@ def test_project_cases_read():
     kinds = {case.kind for case in cases}
     assert kinds == set(cal_sim.CASE_KINDS)
     assert cases[0].kind == "reset"
+    offsets = {case.kind: sorted(other.offset_ns for other in cases if other.kind == case.kind)
+               for case in cases if case.kind in cal_sim.EDGE_KINDS}
+    assert offsets == {kind: [-1.0, 0.0, 1.0] for kind in cal_sim.EDGE_KINDS}
+
+
+def test_band_cases_sit_on_the_model_band():
+    cases = {case.name: case for case in cal_sim.read_cases(ROOT / "tests" / "cases" / "cal_cases.toml")}
+    finals = {name: window_count(cases[name].channel(), 0, 4096)
+              for name in ("band_high_inside", "band_high_outside", "band_low_inside", "band_low_outside")}
+    assert finals == {"band_high_inside": 2071, "band_high_outside": 2072,
+                      "band_low_inside": 2025, "band_low_outside": 2024}
+
+
+def test_band_ones_follow_the_schedule():
+    from isasigma.model import Schedule
+    assert cal_sim.band_ones(1, 0) == 2071
+    assert cal_sim.band_ones(-1, 1) == 2024
+    assert cal_sim.band_ones(1, 0, Schedule(ok_band=11)) == 2059
+    with pytest.raises(MeasurementError, match="side"):
+        cal_sim.band_ones(0, 0)
+
+
+# ----------------------------------------------------------------------------
+# Schedule of the RTL
+# ----------------------------------------------------------------------------
+
+def test_rtl_schedule_equals_the_model_schedule():
+    from isasigma.model import Schedule
+    assert cal_sim.rtl_schedule() == Schedule() == cal_sim.RTL_SCHEDULE
+    assert cal_sim.rtl_schedule().ok_band == 23
+    assert cal_sim.rtl_schedule().hold == 8
+
+
+def test_rtl_schedule_reads_a_changed_band(tmp_path):
+    text = cal_sim.RTL.read_text().replace("OK_BAND     = 13'd23;", "OK_BAND     = 13'd24;")
+    path = tmp_path / "cal.sv"
+    path.write_text(text)
+    assert cal_sim.rtl_schedule(path).ok_band == 24
+
+
+def test_rtl_without_a_schedule_parameter_fails(tmp_path):
+    path = tmp_path / "cal.sv"
+    path.write_text(cal_sim.RTL.read_text().replace("HOLD_LAST", "HOLD_END"))
+    with pytest.raises(MeasurementError, match="HOLD_LAST"):
+        cal_sim.rtl_schedule(path)
+    with pytest.raises(MeasurementError, match="missing"):
+        cal_sim.rtl_schedule(tmp_path / "none.sv")
 
 
 @pytest.mark.parametrize("text, words", [
@@ -206,6 +290,12 @@ def test_project_cases_read():
     ('[[case]\nname = "a"\n', "not TOML"),
     ('[[case]]\nname = "a"\nkind = "search"\nstream = { kind = "ramp", code = 20 }\n', "garbled"),
     ('[[case]]\nname = "a"\nkind = "search"\nstream = { kind = "noise" }\n', "stream"),
+    ('[[case]]\nname = "a"\nkind = "search"\nstream = { kind = "band", side = 2, beyond = 0 }\n', "side"),
+    ('[[case]]\nname = "a"\nkind = "search"\nstream = { kind = "band", side = 1 }\n', "garbled"),
+    ('[[case]]\nname = "a"\nkind = "cal_edge"\n', "offset_ns"),
+    ('[[case]]\nname = "a"\nkind = "load_edge"\noffset_ns = 977.0\n', "outside"),
+    ('[[case]]\nname = "a"\nkind = "cal_edge"\noffset_ns = "early"\n', "garbled"),
+    ('[[case]]\nname = "a"\nkind = "release_cal"\nstream = { kind = "stuck", bit = 1 }\noffset_ns = 0\n', "event_clock"),
     ('seed = 1\n', "no cases"),
 ])
 def test_bad_case_files_fail(tmp_path, text, words):

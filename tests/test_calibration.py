@@ -88,3 +88,19 @@ def test_model_pedestal_beyond_span_clears_ok():
     beyond = reference_calibration(Channel(params), span + 12e-9)
     assert inside.ok and inside.code > 55
     assert beyond.code == 63 and not beyond.ok
+
+
+def test_every_code_is_held_in_reset_for_eight_clocks_then_waits():
+    steps = []
+
+    class Recorder(DensityStream):
+        def step(self, current, code, reset=False):
+            steps.append((code, reset))
+            return super().step(current, code, reset)
+
+    result = reference_calibration(Recorder(linear(7.7)), 0.0)
+    assert Schedule().hold == 8
+    assert steps[:9] == [(32, True)] * 8 + [(32, False)]
+    starts = [index for index, (_, reset) in enumerate(steps) if reset and (index == 0 or not steps[index - 1][1])]
+    assert starts == [number * 1096 for number in range(8)]
+    assert result.clocks == len(steps) == 11840

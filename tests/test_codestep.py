@@ -12,86 +12,96 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 POST = ROOT / "benches" / "codestep_post.py"
+sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "python"))
 
+import codestep_post
 from isasigma import measure
 from isasigma.tables import MeasurementError
 
 # ----------------------------------------------------------------------------
+# Predicted density
+# ----------------------------------------------------------------------------
+# FS is 0.0889 VDD, 160 mV at 1.8 V.
+
+def test_density_follows_the_tia_output_and_its_sign():
+    assert codestep_post.predicted_density(0.0, 1.8) == pytest.approx(0.5)
+    assert codestep_post.predicted_density(0.08, 1.8) == pytest.approx(0.75)
+    assert codestep_post.predicted_density(-0.08, 1.8) == pytest.approx(0.25)
+
+
+def test_density_scales_with_the_supply():
+    assert codestep_post.predicted_density(0.072, 1.62) == pytest.approx(0.75)
+
+
+# ----------------------------------------------------------------------------
 # Recovery clocks
 # ----------------------------------------------------------------------------
-# The steady samples span -50 to +50 mV, so with the 10 % margin the range
-# runs from -60 to +60 mV.
 
-STEADY = np.tile([0.05, -0.05, 0.02, -0.03], 6)
-
-
-def converting(clocks):
-    return np.tile([0.03, -0.04], clocks // 2 + 1)[:clocks]
+def pattern(density, clocks):
+    """A stream at exactly density 1/4 or 1/2, one first."""
+    unit = {0.25: [1, 0, 0, 0], 0.5: [1, 0]}[density]
+    return np.tile(unit, clocks // len(unit) + 1)[:clocks]
 
 
-def test_signal_recovers_at_known_clock():
-    samples = converting(40)
-    samples[:4] = 0.0
-    samples[4:9] = 0.3
-    assert measure.recovery_clocks(samples, STEADY, released=4) == 9
+def test_converting_stream_recovers_at_once():
+    clocks, distance = codestep_post.recovery_clocks(pattern(0.25, 64), 0.25)
+    assert clocks == 0
+    assert distance == pytest.approx(0.75)
 
 
-def test_twice_the_excursion_reads_twice_the_clocks():
-    short, long = converting(60), converting(60)
-    short[:12] = 0.3
-    long[:24] = 0.3
-    assert measure.recovery_clocks(short, STEADY) == 12
-    assert measure.recovery_clocks(long, STEADY) == 24
+def test_overload_reads_its_length_and_twice_for_twice():
+    # k ones ahead of the pattern: from clock j the count runs 0.75 (k - j)
+    # plus up to 0.75 ahead, so the first j within 2 counts is k - 1
+    short = np.concatenate((np.ones(10), pattern(0.25, 54)))
+    long = np.concatenate((np.ones(20), pattern(0.25, 44)))
+    assert codestep_post.recovery_clocks(short, 0.25)[0] == 9
+    assert codestep_post.recovery_clocks(long, 0.25)[0] == 19
 
 
-@pytest.mark.parametrize("late", [0.07, -0.07])
-def test_last_excursion_counts_on_either_side(late):
-    samples = converting(40)
-    samples[7] = -late
-    samples[12] = late
-    assert measure.recovery_clocks(samples, STEADY) == 13
-    samples[12] = 0.0
-    assert measure.recovery_clocks(samples, STEADY) == 8
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_excursion_counts_on_either_side(stuck):
+    # six of a kind at density 1/2 put the count 3 off, either way
+    bits = np.concatenate((np.full(6, stuck), np.tile([1 - stuck, stuck], 29)))
+    assert codestep_post.recovery_clocks(bits, 0.5)[0] == 2
 
 
-def test_margin_is_a_tenth_of_the_span():
-    samples = converting(40)
-    samples[10] = 0.062
-    samples[20] = 0.058
-    samples[25] = -0.058
-    assert measure.recovery_clocks(samples, STEADY) == 11
+def test_tolerance_is_two_counts():
+    bits = np.concatenate((np.ones(4), pattern(0.5, 60)))
+    assert codestep_post.recovery_clocks(bits, 0.5)[0] == 1
+    assert codestep_post.recovery_clocks(bits, 0.5, tolerance=2.5)[0] == 0
 
 
-def test_range_is_not_symmetric_about_zero():
-    steady = np.tile([0.01, 0.09], 10)
-    samples = np.tile([0.02, 0.08], 20)
-    samples[10] = -0.05
-    assert measure.recovery_clocks(samples, steady) == 11
-    assert measure.recovery_clocks(-samples, -steady) == 11
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_stuck_stream_reads_the_whole_window(stuck):
+    bits = np.full(56, stuck)
+    assert codestep_post.recovery_clocks(bits, 0.5)[0] == 56
+    assert codestep_post.recovery_clocks(bits, 0.25)[0] == 56
 
 
-def test_reset_clocks_never_count_as_recovered():
-    samples = converting(40)
-    assert measure.recovery_clocks(samples, STEADY) == 0
-    assert measure.recovery_clocks(samples, STEADY, released=5) == 5
+def test_wrong_density_reads_the_whole_window():
+    assert codestep_post.recovery_clocks(pattern(0.5, 56), 0.25)[0] == 56
+    assert codestep_post.recovery_clocks(pattern(0.25, 56), 0.5)[0] == 56
 
 
-def test_unrecovered_flat_missing_or_garbled_input_fails():
-    samples = converting(40)
-    samples[-1] = 0.5
-    with pytest.raises(MeasurementError, match="still outside"):
-        measure.recovery_clocks(samples, STEADY)
-    with pytest.raises(MeasurementError, match="not converting"):
-        measure.recovery_clocks(converting(40), np.full(10, 0.01))
+def test_late_upset_leaving_too_few_clocks_reads_the_whole_window():
+    bits = pattern(0.5, 56)
+    bits[30:40] = 1
+    assert codestep_post.recovery_clocks(bits, 0.5)[0] == 56
+    bits = pattern(0.5, 56)
+    bits[20:26] = 1
+    assert codestep_post.recovery_clocks(bits, 0.5)[0] == 23
+
+
+def test_recovery_rejects_bad_input():
     with pytest.raises(MeasurementError):
-        measure.recovery_clocks([], STEADY)
-    with pytest.raises(MeasurementError):
-        measure.recovery_clocks(converting(40), [0.01])
-    with pytest.raises(MeasurementError, match="not all finite"):
-        measure.recovery_clocks(np.append(converting(40), np.nan), STEADY)
+        codestep_post.recovery_clocks([], 0.5)
+    with pytest.raises(MeasurementError, match="more than"):
+        codestep_post.recovery_clocks(pattern(0.5, 24), 0.5)
+    with pytest.raises(MeasurementError, match="0 or 1"):
+        codestep_post.recovery_clocks(np.full(56, 0.5), 0.5)
     with pytest.raises(MeasurementError, match="outside"):
-        measure.recovery_clocks(converting(40), STEADY, released=40)
+        codestep_post.recovery_clocks(pattern(0.5, 56), 1.2)
 
 
 # ----------------------------------------------------------------------------
@@ -129,34 +139,40 @@ def test_clock_samples_reject_bad_input():
 # ----------------------------------------------------------------------------
 # The bench's reading of its own run
 # ----------------------------------------------------------------------------
+# Step 1 changes at clock 10 and is released at 18, at zero TIA output.
+# Step 2 changes at 70, is released at 78 and settles at -80 mV (density
+# 1/4). The decision made in clock j is read at edge j + 1.
 
-def write_run(folder, reset_clocks=4, steady_stream=True):
-    clocks = 120
-    time, clock, index = clock_wave(clocks)
-    index = np.clip(index, 0, clocks - 1)
+CLOCKS = 140
+SETUP = (f"clock_period {PERIOD}\nclock_start {START}\nvdd {VDD}\nsettled_clocks 16\n"
+         "step 0 32 10 8 70 0\n"
+         "step 0 63 70 8 139 -7.5e-08\n")
 
-    out2 = converting(clocks)
-    reset = np.zeros(clocks)
-    # step at clock 10 with reset, out until clock 22
+
+def write_run(folder, reset_clocks=8, burst=0, stuck=None, settled=-0.08, setup=SETUP):
+    time, clock, index = clock_wave(CLOCKS)
+    index = np.clip(index, 0, CLOCKS - 1)
+
+    bits = pattern(0.5, CLOCKS)
+    bits[79:140] = pattern(0.25, 61)
+    bits[19:19 + burst] = 1
+    if stuck is not None:
+        bits[:] = stuck
+    tia = np.where(np.arange(CLOCKS) < 70, 0.0, settled)
+    tia[70:74] = -0.3
+    reset = np.zeros(CLOCKS)
     reset[10:10 + reset_clocks] = 1
-    out2[10:14] = 0.0
-    out2[14:22] = 0.3
-    # step at clock 60 without reset, out until clock 100
-    out2[60:100] = -0.3
-    bits = np.tile([1, 0], clocks // 2) if steady_stream else np.ones(clocks)
+    reset[70:70 + reset_clocks] = 1
+    out2 = 0.05 * np.cos(np.arange(CLOCKS))
 
     # the stream changes half a clock away from the rising edge that reads it
-    late = np.clip(np.floor((time - START) / PERIOD + 0.5).astype(int), 0, clocks - 1)
-    columns = (time, clock, VDD * reset[index], VDD * bits[late], out2[index])
+    late = np.clip(np.floor((time - START) / PERIOD + 0.5).astype(int), 0, CLOCKS - 1)
+    columns = (time, clock, VDD * reset[index], VDD * bits[late], tia[index], out2[index])
     with open(folder / "codestep.txt", "w") as out:
-        out.write(" time clock reset stream out2\n")
+        out.write(" time clock reset stream tia out2\n")
         for row in zip(*columns):
             out.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    (folder / "codestep_setup.txt").write_text(
-        f"clock_period {PERIOD}\nclock_start {START}\nvdd {VDD}\n"
-        "step 0 32 10 4 50\n"
-        "step 0 32 60 0 110\n"
-        "steady 32 30 50\n")
+    (folder / "codestep_setup.txt").write_text(setup)
 
 
 def run_post(folder):
@@ -173,59 +189,66 @@ def figures(text):
     return found
 
 
-def test_post_prints_both_recoveries(tmp_path):
+def test_post_reads_recovered_steps(tmp_path):
     write_run(tmp_path)
     done = run_post(tmp_path)
     assert done.returncode == 0, done.stderr
-    found = figures(done.stdout)
-    assert found["recover_clocks"] == [12]
-    assert found["recover_clocks_no_reset"] == [40]
+    assert figures(done.stdout)["recover_clocks"] == [0, 0]
 
 
-def test_post_joins_steady_windows_at_the_same_code(tmp_path):
-    write_run(tmp_path)
-    # A later window idling up to +65 mV widens the range to +75.5 mV, so the
-    # sample of +70 mV at clock 105 is inside. A window at code 31 reaching
-    # +200 mV takes no part.
-    with open(tmp_path / "codestep.txt") as table:
-        lines = table.readlines()
-    rows = [line.split() for line in lines[1:]]
-    for row in rows:
-        clock = int((float(row[0]) - START) // PERIOD)
-        if clock == 105 or clock == 112:
-            row[4] = f"{0.07 if clock == 105 else 0.065:.9e}"
-        if clock == 116:
-            row[4] = f"{0.2:.9e}"
-    with open(tmp_path / "codestep.txt", "w") as table:
-        table.write(lines[0] + "".join(" ".join(row) + "\n" for row in rows))
-    setup = (tmp_path / "codestep_setup.txt").read_text()
+def test_post_counts_from_the_first_decision_after_release(tmp_path):
+    # ten ones from edge 19 at density 1/2 recover at clock 6; read from
+    # edge 18 or 20 they would give 7 or 5
+    write_run(tmp_path, burst=10)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["recover_clocks"] == [6, 0]
 
-    (tmp_path / "codestep_setup.txt").write_text(setup + "steady 31 114 118\n")
-    found = figures(run_post(tmp_path).stdout)
-    assert found["recover_clocks_no_reset"] == [46]
 
-    (tmp_path / "codestep_setup.txt").write_text(setup + "steady 32 108 114\n")
-    found = figures(run_post(tmp_path).stdout)
-    assert found["recover_clocks_no_reset"] == [40]
+@pytest.mark.parametrize("stuck", [0, 1])
+def test_post_reads_stuck_stream_above_the_limit(tmp_path, stuck):
+    write_run(tmp_path, stuck=stuck)
+    done = run_post(tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["recover_clocks"] == [52, 61]
+
+
+def test_post_judges_against_the_settled_tia_output(tmp_path):
+    # at zero output the density-1/4 stream of step 2 is wrong
+    write_run(tmp_path, settled=0.0)
+    done = run_post(tmp_path)
+    assert figures(done.stdout)["recover_clocks"] == [0, 61]
 
 
 def test_post_fails_on_missing_garbled_or_inconsistent_run(tmp_path):
     done = run_post(tmp_path)
     assert done.returncode != 0 and "missing" in done.stderr
 
-    write_run(tmp_path, reset_clocks=2)
+    write_run(tmp_path, reset_clocks=4)
     done = run_post(tmp_path)
     assert done.returncode != 0 and "RST" in done.stderr
 
-    write_run(tmp_path, steady_stream=False)
+    write_run(tmp_path, settled=0.16)
     done = run_post(tmp_path)
-    assert done.returncode != 0 and "not converting" in done.stderr
+    assert done.returncode != 0 and "outside the range" in done.stderr
 
-    write_run(tmp_path)
-    (tmp_path / "codestep_setup.txt").write_text(f"clock_period {PERIOD}\nclock_start {START}\nvdd {VDD}\nstep 0 32 ten\n")
+    write_run(tmp_path, setup=SETUP.replace("step 0 32 10 8 70 0", "step 0 32 ten 8 70 0"))
     done = run_post(tmp_path)
     assert done.returncode != 0 and "not numbers" in done.stderr
 
-    (tmp_path / "codestep_setup.txt").write_text(f"clock_period {PERIOD}\nclock_start {START}\nvdd {VDD}\nstep 0 31 10 4 50\nsteady 32 30 50\n")
+    write_run(tmp_path, setup=SETUP.replace("step 0 32 10 8 70 0", "step 0 32 10 8 70"))
     done = run_post(tmp_path)
-    assert done.returncode != 0 and "no steady window at code 31" in done.stderr
+    assert done.returncode != 0 and "five whole numbers" in done.stderr
+
+    write_run(tmp_path, setup=SETUP.replace("settled_clocks 16\n", ""))
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and "lacks settled_clocks" in done.stderr
+
+    write_run(tmp_path, setup=SETUP.replace("8 139", "8 150"))
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and "runs past" in done.stderr
+
+    write_run(tmp_path)
+    (tmp_path / "codestep.txt").write_text((tmp_path / "codestep.txt").read_text().replace(" tia ", " tiax "))
+    done = run_post(tmp_path)
+    assert done.returncode != 0 and "no column tia" in done.stderr

@@ -117,3 +117,57 @@ def test_antenna_count_absent_fails():
 def test_fractional_drc_count_fails():
     with pytest.raises(MeasurementError, match="count"):
         flow_reports.violations(dict(ROUTE, detailedroute__route__drc_errors=1.5))
+
+
+# ----------------------------------------------------------------------------
+# Corners asked for and timed
+# ----------------------------------------------------------------------------
+
+CONFIG = """export DESIGN_NAME = isasigma_cal
+export CORNERS             = slow fast fast_cold
+export SLOW_LIB_FILES      = slow.lib
+"""
+
+LOG = """OpenROAD
+read_liberty -corner slow /lib/ss_n40C_1v60.lib
+read_liberty -corner fast /lib/ff_100C_1v95.lib
+read_liberty -corner fast_cold /lib/ff_n40C_1v95.lib
+read_liberty -corner fast_cold /lib/extra.lib
+"""
+
+
+def test_corners_of_the_project_flow():
+    config = Path(__file__).resolve().parents[1] / "rtl" / "flow" / "config.mk"
+    assert flow_reports.configured_corners(config) == ["slow", "fast", "fast_cold"]
+
+
+def test_corners_read_back(tmp_path):
+    (tmp_path / "config.mk").write_text(CONFIG)
+    (tmp_path / "6_report.log").write_text(LOG)
+    assert flow_reports.configured_corners(tmp_path / "config.mk") == ["slow", "fast", "fast_cold"]
+    assert flow_reports.timed_corners(tmp_path / "6_report.log") == ["slow", "fast", "fast_cold"]
+
+
+def test_log_without_a_corner_fails(tmp_path):
+    (tmp_path / "6_report.log").write_text("read_liberty /lib/tt_025C_1v80.lib\n")
+    with pytest.raises(MeasurementError, match="no Liberty"):
+        flow_reports.timed_corners(tmp_path / "6_report.log")
+    with pytest.raises(MeasurementError, match="missing"):
+        flow_reports.timed_corners(tmp_path / "none.log")
+
+
+@pytest.mark.parametrize("text", ["export DESIGN_NAME = x\n", "export CORNERS =\n", CONFIG + "CORNERS = slow\n"])
+def test_config_without_one_corner_list_fails(tmp_path, text):
+    (tmp_path / "config.mk").write_text(text)
+    with pytest.raises(MeasurementError, match="CORNERS"):
+        flow_reports.configured_corners(tmp_path / "config.mk")
+
+
+@pytest.mark.parametrize("setup, hold, corner, worst", [
+    (2.5, 0.4, 0.15, 0.15),
+    (2.5, 0.15, 0.4, 0.15),
+])
+def test_worst_of_summary_and_corner_in_both_orders(setup, hold, corner, worst):
+    final = dict(FINAL, finish__timing__setup__ws=setup, finish__timing__hold__ws=hold,
+                 **{"finish__timing__hold__ws__corner:fast_cold": corner})
+    assert flow_reports.worst_slack(final) == pytest.approx(worst)

@@ -6,6 +6,8 @@ import math
 import sys
 from pathlib import Path
 
+from dataclasses import replace
+
 import numpy as np
 import pytest
 
@@ -335,7 +337,33 @@ def write_table(path, names, rows):
     path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.10e}" for x in row) for row in rows) + "\n")
 
 
-def write_tables(folder, vdd=1.8, code=31, gain=0.99, cs1=14.4e-12):
+def chopper_run(time, vdd, chop="alternate", decisions=None):
+    """ph2, both chopper controls and the bitstream of a made-up modulator run.
+
+    ph2 is high from 0.55 to 0.95 of each period. The chopper swaps at 0.02
+    of each period, with the crossed control rising 5 ns after the straight
+    one falls. Decision k is made at 0.5 of period k and shows from 0.52.
+    """
+    period = 1 / model.CLOCK_HZ
+    clock = np.floor(time / period).astype(int)
+    place = (time / period) % 1
+    ph2 = np.where((place > 0.55) & (place < 0.95), vdd, 0.0)
+    state = clock % 2 == 0 if chop != "stuck" else np.ones_like(clock, dtype=bool)
+    early = place < 0.02
+    swap = np.where(early, ~np.roll(state, 0) & False, state)
+    cross = np.where(early | (place < 0.02 + 5e-9 / period), False, ~state)
+    if chop == "stuck":
+        swap, cross = np.ones_like(state), np.zeros_like(state)
+    if chop == "overlap":
+        swap, cross = state, ~state | (place < 0.01)
+    if decisions is None:
+        decisions = np.arange(clock.max() + 2) % 3 == 0
+    shown = np.where(place >= 0.52, clock, clock - 1)
+    bs = np.where(decisions[np.maximum(shown, 0)], vdd, 0.0)
+    return [ph2, np.where(swap, vdd, 0.0), np.where(cross, vdd, 0.0), bs]
+
+
+def write_tables(folder, vdd=1.8, code=31, gain=0.99, cs1=14.4e-12, chop="alternate"):
     write_table(folder / "setup.txt", ["vdd", "temp", "code"], [[vdd, 27, code]])
     caps = {"cs1": cs1, "cd1": 1.28e-12, "ci1": 28.8e-12, "cs2": 2e-12, "cd2": 0.178e-12, "ci2": 4e-12}
     names = [f"{name}{side}" for name in caps for side in "pn"]
@@ -356,7 +384,8 @@ def write_tables(folder, vdd=1.8, code=31, gain=0.99, cs1=14.4e-12):
     write_table(folder / "tia_noise.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"],
                 [[f, 1e-7, 1e-7 / 4e5] for f in frequency])
     frequency = np.geomspace(1, 1.2e9, 400)
-    write_table(folder / "ota_noise.txt", ["frequency", "onoise_spectrum"], [[f, 1e-9] for f in frequency])
+    write_table(folder / "ota_noise.txt", ["frequency", "onoise_spectrum"],
+                [[f, 1e-9 * math.sqrt(1 + 1e9 / f)] for f in frequency])
 
     time, clock, difference, decision = comparator_run(0.2e-3)
     write_table(folder / "comp.txt", ["time", "clk", "vin", "q"], np.column_stack([time, clock, difference, decision]))
@@ -365,7 +394,9 @@ def write_tables(folder, vdd=1.8, code=31, gain=0.99, cs1=14.4e-12):
     time = np.linspace(0, 48 * period, 48 * 200 + 1)
     phase = np.where((time / period) % 1 < 0.5, vdd, 0.0)
     held = np.where(time < 18 * period, -0.04, 0.04) * gain
-    write_table(folder / "sampling.txt", ["time", "ph1e", "vcs1", "vtia"], np.column_stack([time, phase, held, held]))
+    columns = chopper_run(time, vdd, chop=chop)
+    write_table(folder / "sampling.txt", ["time", "ph1e", "vcs1", "vtia", "ph2", "chs", "chx", "bs"],
+                np.column_stack([time, phase, held, held] + columns))
     write_table(folder / "sampling_setup.txt",
                 ["low_start", "low_stop", "high_start", "high_stop", "low_current", "high_current"],
                 [[9.75 * period, 17.75 * period, 37.75 * period, 45.75 * period,
@@ -457,3 +488,117 @@ def test_chopping_moves_low_frequency_noise_to_half_the_clock():
     expected = model.band_power(bins, model.chopped(density))
     assert in_band(signs * noise) == pytest.approx(expected, rel=0.2)
     assert in_band(noise) > 100 * in_band(signs * noise)
+
+
+def test_chopping_by_a_general_pattern():
+    bins = np.linspace(0, model.CLOCK_HZ / 2, 1025)
+    density = np.where(bins < 10e3, 1.0, 0.01)
+    assert model.chopped(density, (1.0,)) == pytest.approx(density)
+    assert model.chopped(density, (1.0, -1.0)) == pytest.approx(density[::-1])
+    assert model.chopped(density, (-1.0, 1.0)) == pytest.approx(density[::-1])
+
+    # two clocks each way move the low band to a quarter of the clock
+    quarter = model.chopped(density, (1.0, 1.0, -1.0, -1.0))
+    near = np.argmin(np.abs(bins - model.CLOCK_HZ / 4))
+    assert quarter[near] == pytest.approx(0.5 * 1.0 + 0.5 * 0.01, rel=0.05)
+    assert quarter[0] == pytest.approx(0.01, rel=0.05)
+    with pytest.raises(MeasurementError, match="signs"):
+        model.chopped(density, (1.0, 0.0))
+
+
+# ----------------------------------------------------------------------------
+# Chopper and held samples from a transistor run
+# ----------------------------------------------------------------------------
+
+def chopper_columns(chop, clocks=24):
+    period = 1 / model.CLOCK_HZ
+    time = np.linspace(0, clocks * period, clocks * 400 + 1)
+    return time, chopper_run(time, 1.8, chop=chop)
+
+
+def test_chopper_states_gap_and_pattern_of_a_toggling_run():
+    time, (ph2, swap, cross, _) = chopper_columns("alternate")
+    period = 1 / model.CLOCK_HZ
+    states = model.chopper_states(time, ph2, swap, cross, 0.9, 2 * period, 22 * period)
+    assert states.tolist() == [1, -1] * 10
+    assert model.chopper_pattern(states) == (1.0, -1.0)
+    gap = model.chopper_gap(time, swap, cross, 0.9, 2 * period, 22 * period)
+    assert gap == pytest.approx(0.02 * period, rel=0.02)
+
+
+def test_a_stuck_or_broken_chopper_gives_no_pattern():
+    time, (ph2, swap, cross, _) = chopper_columns("stuck")
+    period = 1 / model.CLOCK_HZ
+    states = model.chopper_states(time, ph2, swap, cross, 0.9, 2 * period, 22 * period)
+    assert set(states.tolist()) == {1}
+    assert model.chopper_pattern(states) == (1.0,)
+    assert model.chopper_gap(time, swap, cross, 0.9, 2 * period, 22 * period) is None
+
+    # both sets on in a transfer phase, or a swap that does not repeat
+    assert model.chopper_pattern([1, -1, 0, -1, 1, -1, 1, -1]) is None
+    assert model.chopper_pattern([1, -1, 1, 1, -1, 1, -1, -1, 1, 1, -1, -1]) is None
+
+
+def test_chopper_overlap_reads_a_negative_gap():
+    period = 1 / model.CLOCK_HZ
+    time = np.linspace(0, 8 * period, 80001)
+    place = (time / period) % 1
+    state = np.floor(time / period) % 2 == 0
+    swap = np.where(state, 1.8, 0.0)
+    cross = np.where(~state | (place < 0.01), 1.8, 0.0)
+    gap = model.chopper_gap(time, swap, cross, 0.9, 0, 8 * period)
+    assert gap == pytest.approx(-0.01 * period, rel=0.05)
+    with pytest.raises(MeasurementError, match="fewer than four"):
+        model.chopper_states(time, np.zeros_like(time), swap, cross, 0.9, 0, 8 * period)
+
+
+def test_held_steps_known_answer_in_both_orders():
+    latest = np.array([1, -1, -1, 1, 1, 1, -1, -1, 1, -1], dtype=float)
+    before = np.array([-1, 1, -1, -1, 1, 1, 1, -1, -1, -1], dtype=float)
+    noise = np.array([1, -1, 1, -1, -1, 1, -1, 1, 1, -1], dtype=float) * 2e-6
+    low = -0.04 + 70e-6 * latest + 20e-6 * before + noise
+    high = 0.04 + 70e-6 * before + 20e-6 * latest
+    signs_low, signs_high = np.column_stack([latest, before]), np.column_stack([before, latest])
+    steps, residual = model.held_steps((low, high), (signs_low, signs_high))
+    assert steps == pytest.approx((70e-6, 20e-6), abs=2e-6)
+    assert residual < 3e-6
+    steps, _ = model.held_steps((high, low), (signs_high, signs_low))
+    assert steps == pytest.approx((70e-6, 20e-6), abs=2e-6)
+
+    # one tap alone leaves the other's move as spread
+    steps, residual = model.held_steps((low, high), (latest, before))
+    assert residual > 10e-6
+    with pytest.raises(MeasurementError, match="four or more"):
+        model.held_steps((low[:3],), (signs_low[:3],))
+
+
+def test_a_held_step_acts_as_a_change_of_full_scale():
+    params = model.nominal_params(1.8, 27.0, 200e3)
+    code = model.null_code(params)
+    current = 60e-9
+    step = 0.2 * params.full_scale
+    expected = 0.5 + params.tia_output(current, code) / (2 * (params.full_scale - step))
+    for steps in ((step,), (0.5 * step, 0.5 * step)):
+        bits = model.Channel(replace(params, held_steps=steps), noise=False).run(current, code, 8192)
+        assert bits[64:].mean() == pytest.approx(expected, abs=2e-3)
+
+
+def test_params_take_the_chopper_and_held_step_from_the_run(tmp_path):
+    write_tables(tmp_path)
+    chopped = model.params_from_tables(tmp_path)
+    assert chopped.chop_pattern == (1.0, -1.0)
+    assert chopped.sources["chopper_period"] == 2
+    assert max(abs(step) for step in chopped.held_steps) < 1e-9
+    assert chopped.sources["held_pa"] == pytest.approx(0.0, abs=1e-6)
+
+    write_tables(tmp_path, chop="stuck")
+    stuck = model.params_from_tables(tmp_path)
+    assert stuck.chop_pattern == (1.0,)
+    assert stuck.sources["chopper_period"] == 1
+    # the flicker corner of the made-up OTA lies at 1 GHz, so flicker rules the band
+    assert stuck.sources["ota_pa"] > 3 * chopped.sources["ota_pa"]
+
+    write_tables(tmp_path, chop="overlap")
+    overlapping = model.params_from_tables(tmp_path)
+    assert overlapping.chop_pattern is None
+    assert overlapping.sources["chopper_gap_ns"] < 0

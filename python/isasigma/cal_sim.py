@@ -5,6 +5,7 @@
 import copy
 import json
 import pickle
+import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -28,9 +29,14 @@ CODE_RESET   = 32
 RTL_SCHEDULE = Schedule()
 OUTPUT_BITS  = tuple(f"code[{bit}]" for bit in range(CODE_BITS - 1, -1, -1)) + ("done", "ok", "hold")
 
-CASE_KINDS = ("reset", "search", "recal", "load", "reset_mid")
+# Edges from the first edge that sees an input change to the edge that acts on it
+COMMAND_EDGES = 2
+RELEASE_EDGES = 2
+
+CASE_KINDS = ("reset", "search", "recal", "load", "reset_mid", "release_cal", "cal_edge", "load_edge")
+EDGE_KINDS = ("release_cal", "cal_edge", "load_edge")
 COVERS     = ("tie", "no_trial_kept", "beyond_low", "beyond_high", "band_edge")
-STREAMS    = {"ramp": ("code", "distance"), "rate": ("ones",), "stuck": ("bit",)}
+STREAMS    = {"ramp": ("code", "distance"), "rate": ("ones",), "band": ("side", "beyond"), "stuck": ("bit",)}
 
 # ----------------------------------------------------------------------------
 # Made-up bitstreams
@@ -90,6 +96,13 @@ class RateStream(AccumulatorStream):
         return self.count
 
 
+def band_ones(side, beyond, schedule=RTL_SCHEDULE):
+    """Ones in the final window at one edge of the ok band, or beyond it by some counts."""
+    if side not in (-1, 1) or beyond < 0:
+        raise MeasurementError(f"a band stream needs side -1 or 1 and beyond >= 0, not {side} and {beyond}")
+    return schedule.final_window // 2 + side * (schedule.ok_band + beyond)
+
+
 class StuckStream:
     """A stream held at one level, as from a railed modulator."""
 
@@ -117,6 +130,7 @@ class Case:
     event_clock: int = 0
     load_code: int = 0
     reset_clocks: int = 0
+    offset_ns: float = 0.0
     seed: int = 1
 
     def channel(self):
@@ -125,6 +139,8 @@ class Case:
                 return RampStream(self.stream["code"], self.stream["distance"])
             if self.stream["kind"] == "rate":
                 return RateStream(self.stream["ones"])
+            if self.stream["kind"] == "band":
+                return RateStream(band_ones(self.stream["side"], self.stream["beyond"]))
             return StuckStream(self.stream["bit"])
         params = nominal_params(vdd=self.corner["vdd"], temp=self.corner["temp"], rf=self.corner["rf"])
         return Channel(params, seed=self.seed)
@@ -149,25 +165,32 @@ def read_cases(path):
                         covers=entry.get("covers"),
                         event_clock=int(entry.get("event_clock", 0)),
                         load_code=int(entry.get("load_code", 0)),
-                        reset_clocks=int(entry.get("reset_clocks", 0)))
+                        reset_clocks=int(entry.get("reset_clocks", 0)),
+                        offset_ns=float(entry.get("offset_ns", 0.0)))
             if case.kind not in CASE_KINDS:
                 raise MeasurementError(f"{where} has kind {case.kind!r}, not one of {', '.join(CASE_KINDS)}")
             if case.covers is not None and case.covers not in COVERS:
                 raise MeasurementError(f"{where} covers {case.covers!r}, not one of {', '.join(COVERS)}")
-            if case.kind != "reset":
+            if case.kind not in ("reset", "cal_edge", "load_edge"):
                 if "stream" in entry:
                     case.stream = dict(entry["stream"])
                     if case.stream.get("kind") not in STREAMS:
                         raise MeasurementError(f"{where} has a stream that is not one of {', '.join(STREAMS)}")
                     for key in STREAMS[case.stream["kind"]]:
                         int(case.stream[key])
+                    if case.stream["kind"] == "band":
+                        band_ones(case.stream["side"], case.stream["beyond"])
                 else:
                     case.corner = corners[entry["corner"]]
                     case.pedestal = float(entry["pedestal_na"]) * 1e-9
                 if not 0 <= case.load_code < 2 ** CODE_BITS:
                     raise MeasurementError(f"{where} loads code {case.load_code}")
-                if case.kind in ("recal", "load", "reset_mid") and case.event_clock <= 0:
+                if case.kind in ("recal", "load", "reset_mid", "release_cal") and case.event_clock <= 0:
                     raise MeasurementError(f"{where} needs an event_clock after the start")
+            if case.kind in EDGE_KINDS and "offset_ns" not in entry:
+                raise MeasurementError(f"{where} needs an offset_ns from the rising edge")
+            if not -LOW_PS < case.offset_ns * 1e3 < HIGH_PS:
+                raise MeasurementError(f"{where} has an offset of {case.offset_ns} ns, outside the clock period")
         except (KeyError, TypeError, ValueError) as error:
             raise MeasurementError(f"{where} is incomplete or garbled: {error!r}") from None
         cases.append(case)
@@ -229,6 +252,24 @@ def hold_problems(trace, schedule=RTL_SCHEDULE):
     return problems
 
 
+def rtl_schedule(path=RTL):
+    """The schedule that the RTL's localparams give, for a check against the model's."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    found = {name: int(value) for name, value in
+             re.findall(r"localparam\s+logic\s*\[[^\]]*\]\s*(\w+)\s*=\s*\d+'d(\d+)\s*;", path.read_text())}
+    names = ("HOLD_LAST", "WAIT_LAST", "STEP_LAST", "FINAL_LAST", "STEP_MID", "FINAL_MID", "OK_BAND")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasurementError(f"{path} has no decimal localparam {', '.join(missing)}")
+    schedule = Schedule(hold=found["HOLD_LAST"] + 1, wait=found["WAIT_LAST"] + 1, window=found["STEP_LAST"] + 1,
+                        final_window=found["FINAL_LAST"] + 1, ok_band=found["OK_BAND"])
+    if 2 * found["STEP_MID"] != schedule.window or 2 * found["FINAL_MID"] != schedule.final_window:
+        raise MeasurementError(f"{path} does not compare the counts against half of each window")
+    return schedule
+
+
 def step_clocks(schedule=RTL_SCHEDULE):
     return schedule.hold + schedule.wait + schedule.window
 
@@ -267,27 +308,34 @@ def search_problems(expected, trace, schedule=RTL_SCHEDULE):
 
 
 def load_problems(trace, load_code, schedule=RTL_SCHEDULE):
-    """A load applies its code at the first edge, holds, and then idles."""
+    """From the edge that acts on load: its code, its hold, and done after the wait."""
     problems = []
     if None in trace.code or None in trace.hold or None in trace.done or None in trace.ok:
         return ["an output is unknown after the load"]
     if set(trace.code) != {load_code}:
         problems.append(f"code after the load reads {sorted(set(trace.code))}, not {load_code}")
-    if any(trace.done) or any(trace.ok):
-        problems.append("done or ok is set after the load")
+    if any(trace.ok):
+        problems.append("ok is set after the load")
     wanted = [1] * schedule.hold + [0] * (len(trace) - schedule.hold)
     if trace.hold != wanted:
         problems.append(f"hold after the load is high at edges {[edge for edge, level in enumerate(trace.hold) if level]}")
+    settled = schedule.hold + schedule.wait
+    if len(trace) <= settled:
+        problems.append(f"the trace ends {len(trace)} edges after the load, before done can rise")
+    elif trace.done != [0] * settled + [1] * (len(trace) - settled):
+        high = [edge for edge, level in enumerate(trace.done) if level]
+        problems.append(f"done after the load is high from edge {high[0] if high else None}, not {settled}")
     return problems
 
 
 def release_problems(trace, schedule=RTL_SCHEDULE):
-    """After reset, code 32 with done and ok clear, hold falling at edge 4."""
+    """After reset, code 32 with done and ok clear, hold falling after the synchroniser and the hold."""
     problems = []
     if None in trace.code or None in trace.hold or None in trace.done or None in trace.ok:
         problems.append("an output is unknown after the release")
         return problems
-    wanted = [1] * (schedule.hold - 1) + [0] * (len(trace) - schedule.hold + 1)
+    high = RELEASE_EDGES + schedule.hold - 1
+    wanted = [1] * high + [0] * (len(trace) - high)
     if trace.hold != wanted:
         problems.append(f"hold after the release is high at edges {[edge + 1 for edge, level in enumerate(trace.hold) if level]}")
     if set(trace.code) != {CODE_RESET} or any(trace.done) or any(trace.ok):
@@ -327,6 +375,28 @@ def cover_problems(covers, expected, window=RTL_SCHEDULE.window):
     elif covers == "beyond_high":
         if expected.code != 2 ** CODE_BITS - 1 or expected.ok:
             return [f"the model ends at code {expected.code} ok {expected.ok}, not at code 63 with ok clear"]
+    return []
+
+
+def allowed_starts(edge, latency, offset_ns):
+    """Edges that may act on an input changed offset_ns from rising edge `edge`.
+
+    A change before the edge is taken by it, one after it by the next, and
+    one at the same instant by either.
+    """
+    first = edge + latency
+    if offset_ns < 0:
+        return [first]
+    if offset_ns > 0:
+        return [first + 1]
+    return [first, first + 1]
+
+
+def start_problems(found, allowed, what):
+    if found is None:
+        return [f"{what} was never taken"]
+    if found not in allowed:
+        return [f"{what} was taken at edge {found}, not at {' or '.join(map(str, allowed))}"]
     return []
 
 

@@ -4,12 +4,14 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 from .tables import MeasurementError
 
 FINAL_METRICS = "6_report.json"
 ROUTE_METRICS = "5_2_route.json"
+FINAL_LOG     = "6_report.log"
 
 SETUP_SLACK    = "finish__timing__setup__ws"
 HOLD_SLACK     = "finish__timing__hold__ws"
@@ -82,3 +84,32 @@ def flow_figures(log_folder):
         "cells":      count(final, CELL_COUNT, FINAL_METRICS),
         "area_um2":   number(final, CELL_AREA, FINAL_METRICS),
     }
+
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+
+def configured_corners(config):
+    """Corner names that the flow settings ask for, in their order."""
+    config = Path(config)
+    if not config.is_file():
+        raise MeasurementError(f"{config} is missing")
+    found = re.findall(r"^\s*(?:export\s+)?CORNERS\s*[:?]?=\s*(.*?)\s*$", config.read_text(), re.MULTILINE)
+    if len(found) != 1 or not found[0].split():
+        raise MeasurementError(f"{config} does not set CORNERS exactly once")
+    return found[0].split()
+
+
+def timed_corners(log):
+    """Corner names that a flow step loaded Liberty for, in their order."""
+    log = Path(log)
+    if not log.is_file():
+        raise MeasurementError(f"{log} is missing")
+    corners = []
+    for name in re.findall(r"^read_liberty\s+-corner\s+(\S+)\s", log.read_text(), re.MULTILINE):
+        if name not in corners:
+            corners.append(name)
+    if not corners:
+        raise MeasurementError(f"{log} loads no Liberty for a named corner")
+    return corners

@@ -159,9 +159,6 @@ def worst_peak_to_peak(time, value, windows):
 # Recovery after a code step
 # ----------------------------------------------------------------------------
 
-RECOVERY_MARGIN = 0.1   # of the steady peak-to-peak range, added on each side
-
-
 def clock_samples(time, clock, value, threshold, phase):
     """A waveform read once a clock, at a fixed fraction of the period after each rising edge."""
     time = np.asarray(time, dtype=float)
@@ -175,32 +172,3 @@ def clock_samples(time, clock, value, threshold, phase):
         raise MeasurementError("fewer than two rising clock edges")
     period = float(np.median(np.diff(edges)))
     return edges, np.interp(edges + phase * period, time, value)
-
-
-def recovery_clocks(samples, steady, released=0, margin=RECOVERY_MARGIN):
-    """Clocks after an event until a once-a-clock signal stays in its steady range.
-
-    samples[k] is read k clocks after the event. The range runs from the lowest
-    to the highest of the steady samples, widened on each side by margin times
-    its span. A clock before released, while the loop is still held in reset,
-    never counts as recovered.
-    """
-    samples = np.asarray(samples, dtype=float)
-    steady = np.asarray(steady, dtype=float)
-    if samples.ndim != 1 or steady.ndim != 1 or steady.size < 2 or samples.size < 1:
-        raise MeasurementError("recovery needs one sample a clock and at least two steady samples")
-    if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(steady))):
-        raise MeasurementError("recovery samples are not all finite")
-    if not 0 <= released < samples.size:
-        raise MeasurementError(f"release at clock {released} lies outside the {samples.size} clocks observed")
-
-    low, high = float(np.min(steady)), float(np.max(steady))
-    if high <= low:
-        raise MeasurementError("the steady samples do not move, so the loop is not converting")
-    low, high = low - margin * (high - low), high + margin * (high - low)
-
-    outside = np.nonzero((samples < low) | (samples > high))[0]
-    if outside.size and outside[-1] == samples.size - 1:
-        raise MeasurementError(f"the signal is still outside its steady range after {samples.size} clocks")
-    recovered = outside[-1] + 1 if outside.size else 0
-    return int(max(recovered, released))

@@ -76,6 +76,9 @@ class Params:
     step_tau: float = 0.0                   # Rf Cf, s; 0 leaves out the step
     noise_psd: tuple = None                 # (f, S) folded into 0..fs/2, V^2/Hz at v
     white_noise: float = 0.0                # per-sample rms at v, V
+    held_noise: float = 0.0                 # held-sample spread of the TIA output, rms at v, V
+    held_steps: tuple = ()                  # held sample's move with each earlier decision, latest first, V
+    chop_pattern: tuple = None              # OTA1 chopper state a clock, one period of +1 and -1
     clock_hz: float = CLOCK_HZ
     sources: dict = field(default_factory=dict)
     tia_residual: tuple = None              # (I, V) of the DC transfer off 2 Rf I
@@ -116,12 +119,15 @@ class Params:
         """The same transfer with an ideal loop and no noise."""
         return replace(self, ota_gain1=math.inf, ota_gain2=math.inf, comparator_offset=0.0,
                        swing1=math.inf, swing2=math.inf, noise_psd=None, white_noise=0.0,
-                       ota_curve1=None, ota_curve2=None, noise_parts=None)
+                       held_noise=0.0, held_steps=(), ota_curve1=None, ota_curve2=None,
+                       noise_parts=None)
 
     def without_noise(self, name):
         """The same channel with one noise source left out, kT/C by the name ktc."""
         if name == "ktc":
             return replace(self, white_noise=0.0)
+        if name == "held":
+            return replace(self, held_noise=0.0)
         if not self.noise_parts or name not in self.noise_parts:
             raise MeasurementError(f"the model holds no noise source {name}")
         parts = {key: part for key, part in self.noise_parts.items() if key != name}
@@ -214,14 +220,15 @@ class Channel:
         y2[n+1] = p2 y2[n] + g2 (Cs2 y1[n] - Cd2 VDD s[n]) / Ci2
     with s = +1 for a one. With a measured OTA transfer, each integrator
     takes its step from OtaTransfer instead. RST holds both integrators at
-    zero.
+    zero. The held sample v also moves with the last decisions by the
+    measured held steps.
     """
 
     NOISE_BLOCK = 65536
 
     def __init__(self, params, seed=1, noise=True):
         self.params = params
-        self.noise = noise and (params.noise_psd is not None or params.white_noise > 0)
+        self.noise = noise and (params.noise_psd is not None or params.white_noise > 0 or params.held_noise > 0)
         self.rng = np.random.default_rng(seed)
         self.p1, self.g1 = integrator_terms(params.cs1, params.cd1, params.ci1, params.ota_gain1)
         self.p2, self.g2 = integrator_terms(params.cs2, params.cd2, params.ci2, params.ota_gain2)
@@ -235,6 +242,7 @@ class Channel:
         self._noise = np.zeros(0)
         self._next = 0
         self.clocks = 0
+        self.signs = [0.0] * len(params.held_steps)
 
     def copy(self):
         return copy.deepcopy(self)
@@ -258,12 +266,15 @@ class Channel:
             self.step_left -= params.sampled_gain * (params.step_gain - 1) * jump
         self.code = code
         v = params.tia_output(current, code) + self.step_left
+        v += sum(step * sign for step, sign in zip(params.held_steps, self.signs))
         self.step_left *= self.step_decay
         if self.noise:
             v += self._noise_sample()
 
         bit = 1 if self.y2 > params.comparator_offset else 0
         s = 1.0 if bit else -1.0
+        if self.signs:
+            self.signs = [s] + self.signs[:-1]
 
         if reset:
             self.y1 = self.y2 = 0.0
@@ -312,6 +323,8 @@ def noise_block(params, rng, samples):
         block += np.fft.irfft(spectrum, n=samples)
     if params.white_noise > 0:
         block += params.white_noise * rng.standard_normal(samples)
+    if params.held_noise > 0:
+        block += params.held_noise * rng.standard_normal(samples)
     return block
 
 
@@ -357,14 +370,31 @@ def fold_spectrum(frequency, density, bins, clock_hz=CLOCK_HZ, top_hz=FOLD_HZ, e
     return folded
 
 
-def chopped(density):
-    """Sampled density of a noise multiplied by +1, -1 on alternate clocks.
+def chopped(density, pattern=(1.0, -1.0), clock_hz=CLOCK_HZ):
+    """Sampled density of a noise multiplied by a periodic pattern of signs.
 
-    OTA 1 is chopped at half the clock rate, so its noise sample of clock n
-    reaches the loop with the sign (-1)^n, and the density at f moves to
-    fs/2 - f. The density must sit on the bins of rfftfreq, 0 to fs/2.
+    A noise sample of clock n reaches the loop with the sign p[n mod P]. With
+    c_k the Fourier coefficients of one period, the mean density becomes
+        S'(f) = sum over k of |c_k|^2 S(f - k fs/P)
+    on the two-sided density, which is periodic in fs. Alternate signs, the
+    chopper at half the clock rate, mirror the density about fs/4; a constant
+    sign leaves it as it is. The density must sit on the bins of rfftfreq,
+    0 to fs/2.
     """
-    return np.asarray(density, dtype=float)[::-1].copy()
+    density = np.asarray(density, dtype=float)
+    pattern = np.asarray(pattern, dtype=float)
+    if pattern.ndim != 1 or pattern.size < 1 or not np.all(np.abs(pattern) == 1):
+        raise MeasurementError("a chopper pattern holds signs of +1 and -1 only")
+    bins = np.linspace(0.0, clock_hz / 2, density.size)
+    weights = np.abs(np.fft.fft(pattern) / pattern.size) ** 2
+    result = np.zeros_like(density)
+    for k, weight in enumerate(weights):
+        if weight < 1e-12:
+            continue
+        shifted = np.mod(bins - k * clock_hz / pattern.size, clock_hz)
+        folded = np.where(shifted > clock_hz / 2, clock_hz - shifted, shifted)
+        result += weight * np.interp(folded, bins, density)
+    return result
 
 
 def sampling_noise(cs, cd, temp=NOISE_TEMP):
@@ -493,7 +523,7 @@ def bits_to_input(params):
 
 @dataclass(frozen=True)
 class Schedule:
-    hold: int = 4
+    hold: int = 8
     wait: int = 64
     window: int = 1024
     final_window: int = 4096
@@ -596,6 +626,101 @@ def held_spread(*windows):
     return float(np.sqrt(np.mean(deviations ** 2)))
 
 
+def chopper_states(time, transfer_phase, swap, cross, threshold, start, stop):
+    """Chopper state in each transfer phase that starts in [start, stop).
+
+    +1 where only the straight switches (swap) are on for the whole phase,
+    -1 where only the crossed ones are, and 0 where both or neither are.
+    """
+    time = np.asarray(time, dtype=float)
+    rises = rising_edges(time, transfer_phase, threshold)
+    falls = falling_edges(time, transfer_phase, threshold)
+    states = []
+    for rise in rises[(rises >= start) & (rises < stop)]:
+        later = falls[falls > rise]
+        if later.size == 0:
+            break
+        inside = (time >= rise) & (time <= later[0])
+        points = np.concatenate(([rise], time[inside], [later[0]]))
+        on_swap = np.interp(points, time, swap) > threshold
+        on_cross = np.interp(points, time, cross) > threshold
+        if on_swap.all() and not on_cross.any():
+            states.append(1)
+        elif on_cross.all() and not on_swap.any():
+            states.append(-1)
+        else:
+            states.append(0)
+    if len(states) < 4:
+        raise MeasurementError(f"fewer than four transfer phases between {start:.4g} s and {stop:.4g} s")
+    return np.array(states, dtype=int)
+
+
+def chopper_pattern(states):
+    """One period of a clean chopper pattern, or None where the run shows none.
+
+    The period is the shortest that repeats over the whole record and fits
+    in it at least four times. A state of 0, or no such period, gives None,
+    so the model takes no chopping from the run.
+    """
+    states = np.asarray(states, dtype=int)
+    if states.size == 0 or np.any(states == 0):
+        return None
+    for period in range(1, states.size // 4 + 1):
+        if np.array_equal(states[period:], states[:-period]):
+            return tuple(float(sign) for sign in states[:period])
+    return None
+
+
+def chopper_gap(time, swap, cross, threshold, start, stop):
+    """Shortest break between one set of chopper switches and the other.
+
+    For each rising edge of one control in [start, stop), the time since the
+    other control last fell. Where the other is still on at that edge, the
+    overlap counts as a negative gap. None where nothing switched.
+    """
+    gaps = []
+    for rising, other in ((swap, cross), (cross, swap)):
+        rises = rising_edges(time, rising, threshold)
+        other_falls = falling_edges(time, other, threshold)
+        other_rises = rising_edges(time, other, threshold)
+        for edge in rises[(rises >= start) & (rises < stop)]:
+            fall_before = other_falls[other_falls <= edge]
+            rise_before = other_rises[other_rises <= edge]
+            if fall_before.size and (rise_before.size == 0 or fall_before[-1] > rise_before[-1]):
+                gaps.append(edge - fall_before[-1])
+            else:
+                fall_after = other_falls[other_falls > edge]
+                if fall_after.size:
+                    gaps.append(edge - fall_after[0])
+    return min(gaps) if gaps else None
+
+
+def held_steps(held, previous):
+    """Moves of the held samples with the earlier decisions, and the rms left.
+
+    held is a list of windows of held samples, previous a matching list of
+    arrays with one row a sample and one column for each earlier decision
+    fed back before it, the latest first, as signs. Each window's means are
+    taken out, the steps are the least-squares fit to the centred signs, and
+    the spread is the rms of what the steps do not explain.
+    """
+    deviations, signs = [], []
+    for samples, sign in zip(held, previous):
+        samples = np.asarray(samples, dtype=float)
+        sign = np.asarray(sign, dtype=float).reshape(samples.size, -1) if samples.size else np.zeros((0, 1))
+        if samples.size < 4 or sign.shape[0] != samples.size:
+            raise MeasurementError("each window needs four or more held samples, each with its earlier decisions")
+        deviations.append(samples - samples.mean())
+        signs.append(sign - sign.mean(axis=0))
+    deviations, signs = np.concatenate(deviations), np.vstack(signs)
+    steps = np.zeros(signs.shape[1])
+    varied = np.any(np.abs(signs) > 0, axis=0)
+    if varied.any():
+        steps[varied] = np.linalg.lstsq(signs[:, varied], deviations, rcond=None)[0]
+    residual = deviations - signs @ steps
+    return tuple(float(step) for step in steps), float(np.sqrt(np.mean(residual ** 2)))
+
+
 def comparator_threshold(time, clock, difference, decision, threshold):
     """Offset of a clocked comparator and the width of its zone of mixed decisions.
 
@@ -676,6 +801,9 @@ TABLES = {
 
 CAPACITORS = ("cs1", "cd1", "ci1", "cs2", "cd2", "ci2")
 
+# Earlier decisions that the held TIA sample is fitted against
+HELD_TAPS = 2
+
 
 def read_values(path):
     """A table of one row, as a dict of floats."""
@@ -732,9 +860,9 @@ def params_from_tables(folder, noise=True):
         raise MeasurementError(f"{path['tia_dc']} gives a transimpedance of {slope:.4g} ohm, not positive")
     rf = slope / 2
     zero = float(np.interp(0.0, current, vdiff))
-    residual = vdiff - zero - slope * current
+    tia_residual_v = vdiff - zero - slope * current
     figures["rf_kohm"] = rf * 1e-3
-    figures["tia_residual_uv"] = float(np.max(np.abs(residual[np.abs(current) <= 100e-9]))) * 1e6
+    figures["tia_residual_uv"] = float(np.max(np.abs(tia_residual_v[np.abs(current) <= 100e-9]))) * 1e6
 
     # held samples of the TIA output on Cs1
     sampling = read_table(path["sampling"])
@@ -750,6 +878,37 @@ def params_from_tables(folder, noise=True):
     gain = sampled_gain(low, high, settled[0], settled[1])
     figures["sampled_gain"] = gain
     figures["held_spread_uv"] = held_spread(low, high) * 1e6
+
+    # held samples against the decisions fed back in the two ph2 before each
+    decision = column(sampling, "bs", path["sampling"])
+    previous = []
+    for start, stop in ((edges[0], edges[1]), (edges[2], edges[3])):
+        falls = falling_edges(time, phase, vdd / 2)
+        falls = falls[(falls >= start) & (falls < stop)]
+        period = float(np.median(np.diff(falls)))
+        previous.append(np.column_stack([np.where(np.interp(falls - (k + 0.05) * period, time, decision) > vdd / 2, 1.0, -1.0)
+                                         for k in range(HELD_TAPS)]))
+    steps, residual = held_steps((low, high), previous)
+    for k, step in enumerate(steps, start=1):
+        figures[f"held_step{k}_uv"] = step * 1e6
+    figures["held_residual_uv"] = residual * 1e6
+
+    # chopper of OTA1 as the same run shows it
+    transfer = column(sampling, "ph2", path["sampling"])
+    swap = column(sampling, "chs", path["sampling"])
+    cross = column(sampling, "chx", path["sampling"])
+    states = chopper_states(time, transfer, swap, cross, vdd / 2, edges[0], edges[3])
+    pattern = chopper_pattern(states)
+    gap = chopper_gap(time, swap, cross, vdd / 2, edges[0], edges[3])
+    figures["chopper_clocks"] = states.size
+    figures["chopper_clean_clocks"] = int(np.count_nonzero(states))
+    if gap is not None:
+        figures["chopper_gap_ns"] = max(gap, -1e-6) * 1e9
+        # A swap without a break shorts OTA1's outputs through both switch
+        # sets, an error the model does not carry, so it takes no chopping.
+        if gap <= 0:
+            pattern = None
+    figures["chopper_period"] = len(pattern) if pattern else 0
 
     # integrator OTAs
     ota_table = read_table(path["ota_dc"])
@@ -775,7 +934,7 @@ def params_from_tables(folder, noise=True):
                     ota_gain1=transfers[0][0], ota_gain2=transfers[1][0],
                     ota_curve1=transfers[0][2], ota_curve2=transfers[1][2],
                     comparator_offset=offset, step_tau=rf * CF,
-                    tia_residual=(current, residual))
+                    tia_residual=(current, tia_residual_v), held_steps=steps, chop_pattern=pattern)
     figures["full_scale_mv"] = params.full_scale * 1e3
     figures["code"] = code
     figures["vos_null_mv"] = params.dac[code] * 1e3
@@ -800,12 +959,14 @@ def params_from_tables(folder, noise=True):
     referral = ((params.cs1 + params.cd1) / params.cs1) ** 2
     ota_folded = referral * fold_spectrum(next(iter(ota.values())), column(ota, "onoise_spectrum", path["ota_noise"]) ** 2,
                                           bins, params.clock_hz, top_hz=next(iter(ota.values()))[-1])
-    ota_folded = chopped(ota_folded)
+    if pattern is not None:
+        ota_folded = chopped(ota_folded, pattern, params.clock_hz)
     ktc = sampling_noise(params.cs1, params.cd1, NOISE_TEMP)
 
     params.noise_parts = {"tia": tia_direct, "tia_alias": tia_folded - tia_direct, "ota": ota_folded}
     params.noise_psd = (bins, tia_folded + ota_folded)
     params.white_noise = math.sqrt(ktc)
+    params.held_noise = residual
 
     # in-band figures, input-referred through g_s 2 Rf at the corner
     to_input = 1 / (gain * 2 * rf) ** 2
@@ -814,6 +975,7 @@ def params_from_tables(folder, noise=True):
         "tia_alias_pa": band_power(bins, tia_folded - tia_direct),
         "ktc_pa": ktc / (params.clock_hz / 2) * (BAND_HZ[1] - BAND_HZ[0]),
         "ota_pa": band_power(bins, ota_folded),
+        "held_pa": residual ** 2 / (params.clock_hz / 2) * (BAND_HZ[1] - BAND_HZ[0]),
     }
     for name, power in in_band.items():
         figures[name] = math.sqrt(power * to_input) * 1e12

@@ -14,14 +14,16 @@ export SDC_FILE        = $(FLOW_CONFIG_DIR)/constraint.sdc
 # ----------------------------------------------------------------------------
 # Timing corners
 # ----------------------------------------------------------------------------
-# The slow and fast Liberty sit at the channel's own ss_cold and ff_hot
-# supply and temperature.
+# slow and fast sit at the supply and temperature of the channel's ss_cold
+# and ff_hot. fast_cold is the hold-worst Liberty corner of the kit, which no
+# analog corner reaches.
 
-export CORNERS           = slow fast
-export SLOW_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
-export FAST_LIB_FILES    = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
-export SETUP_SLACK_MARGIN = 0.1
+export CORNERS             = slow fast fast_cold
+export SLOW_LIB_FILES      = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES      = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_100C_1v95.lib
+export FAST_COLD_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+export HOLD_SLACK_MARGIN   = 0.1
+export SETUP_SLACK_MARGIN  = 0.1
 
 # ----------------------------------------------------------------------------
 # Floorplan and placement

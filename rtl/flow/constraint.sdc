@@ -16,6 +16,11 @@ create_clock -name clk -period $clock_period [get_ports clk]
 set_input_delay  [expr {$clock_period * $io_fraction}] -clock clk [all_inputs -no_clocks]
 set_output_delay [expr {$clock_period * $io_fraction}] -clock clk [all_outputs]
 
+# The host's pins are not timed to clk. rst_n, cal and load enter through
+# two-flop synchronisers, and code_in is used only after the synchronised
+# load, so paths from them are not timed.
+set_false_path -from [get_ports {rst_n cal load code_in[*]}]
+
 # ----------------------------------------------------------------------------
 # Derate
 # ----------------------------------------------------------------------------

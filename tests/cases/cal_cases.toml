@@ -210,30 +210,31 @@ covers = "beyond_low"
 # Edges of the ok band
 # ----------------------------------------------------------------------------
 # A stream of one density at every code ends at code 63 above one half and
-# at code 0 below it, with a final count of exactly the given ones.
+# at code 0 below it. Its final count lies at an edge of the ok band, or one
+# count beyond it, with the band taken from the model's schedule.
 
 [[case]]
 name   = "band_high_inside"
 kind   = "search"
-stream = { kind = "rate", ones = 2071 }
+stream = { kind = "band", side = 1, beyond = 0 }
 covers = "band_edge"
 
 [[case]]
 name   = "band_high_outside"
 kind   = "search"
-stream = { kind = "rate", ones = 2072 }
+stream = { kind = "band", side = 1, beyond = 1 }
 covers = "band_edge"
 
 [[case]]
 name   = "band_low_inside"
 kind   = "search"
-stream = { kind = "rate", ones = 2025 }
+stream = { kind = "band", side = -1, beyond = 0 }
 covers = "band_edge"
 
 [[case]]
 name   = "band_low_outside"
 kind   = "search"
-stream = { kind = "rate", ones = 2024 }
+stream = { kind = "band", side = -1, beyond = 1 }
 covers = "band_edge"
 
 # ----------------------------------------------------------------------------
@@ -270,3 +271,67 @@ corner       = "ff_hot"
 pedestal_na  = 75
 event_clock  = 3900
 reset_clocks = 10
+
+# ----------------------------------------------------------------------------
+# Inputs near a clock edge
+# ----------------------------------------------------------------------------
+# Each input changes 1 ns before a rising edge, with it, or 1 ns after it.
+# cal is held high through a one-clock reset mid-search, and the search
+# restarts on the tie stream after the release.
+
+[[case]]
+name        = "release_with_cal_high_before_edge"
+kind        = "release_cal"
+stream      = { kind = "ramp", code = 20, distance = 4 }
+event_clock = 3000
+offset_ns   = -1.0
+
+[[case]]
+name        = "release_with_cal_high_at_edge"
+kind        = "release_cal"
+stream      = { kind = "ramp", code = 20, distance = 4 }
+event_clock = 3000
+offset_ns   = 0.0
+
+[[case]]
+name        = "release_with_cal_high_after_edge"
+kind        = "release_cal"
+stream      = { kind = "ramp", code = 20, distance = 4 }
+event_clock = 3000
+offset_ns   = 1.0
+
+# A finished search at code 20, then cal for a search that ends at code 45,
+# with done read after every edge.
+
+[[case]]
+name      = "cal_before_edge"
+kind      = "cal_edge"
+offset_ns = -1.0
+
+[[case]]
+name      = "cal_at_edge"
+kind      = "cal_edge"
+offset_ns = 0.0
+
+[[case]]
+name      = "cal_after_edge"
+kind      = "cal_edge"
+offset_ns = 1.0
+
+# A finished search at code 20, then load of code 45 for two clocks, with
+# code_in moved to 7 just after load falls.
+
+[[case]]
+name      = "load_before_edge"
+kind      = "load_edge"
+offset_ns = -1.0
+
+[[case]]
+name      = "load_at_edge"
+kind      = "load_edge"
+offset_ns = 0.0
+
+[[case]]
+name      = "load_after_edge"
+kind      = "load_edge"
+offset_ns = 1.0

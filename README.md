@@ -46,7 +46,7 @@ sequencer's ports are listed in the datasheet, section 2.
 
 The ones density follows d = 1/2 + (2 Rf I - Vos(code)) / (2 FS), where I is
 the current into IINP, Rf = 200 kOhm and FS = (Cd1/Cs1) VDD = 160 mV at 1.8 V.
-RST is held high from power-up until the TIA has settled, and for 4 clocks
+RST is held high from power-up until the TIA has settled, and for 8 clocks
 after every code change, so the modulator restarts from zero state.
 
 ## 3. Results
@@ -138,7 +138,7 @@ model-crossings` are given in the design notes, section 15.
 |---|---|
 | spice/ | one hand-written subcircuit a block |
 | rtl/ | the calibration sequencer and its flow settings (rtl/flow) |
-| layout/ | the layout script of the TIA core and its picture |
+| layout/ | the layout script of the TIA core, its input-array arrangement, the IR-drop model of its wiring and its picture |
 | benches/ | ngspice decks, command benches and their measurement scripts |
 | python/isasigma/ | the model, the measurement code and the logic's cocotb harness |
 | signoff/ | sign-off configurations, locked limits and the pending list |

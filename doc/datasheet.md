@@ -55,18 +55,19 @@ The analog top cell isasigma (spice/isasigma.spice) has the ports below.
 | BS | output | bitstream, valid at the rising edge of CLK |
 
 The calibration sequencer isasigma_cal (rtl/isasigma_cal.sv) is clocked by
-CLK and has the ports below. cal and load are synchronous to clk.
+CLK and has the ports below. rst_n, cal, load and code_in need no timing to
+clk (section 6).
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
 | clk | input | 1 | modulator clock |
-| rst_n | input | 1 | asynchronous reset, active low |
-| cal | input | 1 | a rising edge starts a search |
+| rst_n | input | 1 | reset, active low, asserted asynchronously and released through a synchroniser |
+| cal | input | 1 | a rising edge starts a search, through a synchroniser |
 | bs | input | 1 | bitstream, sampled at the rising edge |
 | code_in | input | 6 | code written by load |
-| load | input | 1 | writes code_in without a search |
+| load | input | 1 | a rising edge writes code_in without a search, through a synchroniser |
 | code | output | 6 | DAC code, to D5..D0 |
-| done | output | 1 | a search has ended |
+| done | output | 1 | a search, or the reset and wait after a load, has ended |
 | ok | output | 1 | the final residual is within range |
 | hold | output | 1 | modulator reset, to RST |
 
@@ -192,8 +193,9 @@ successive-approximation search on the bitstream. The host must:
 
 1. turn the light source on with the chamber clean, and keep both so until
    the search ends,
-2. raise cal,
-3. wait for done,
+2. raise cal and keep it high for at least 2 clock periods,
+3. wait for done, polling it no earlier than 4 clock periods (7.8 us) after
+   raising cal,
 4. read code and ok.
 
 The code stays on D5..D0 after the search. Every code that the sequencer
@@ -203,24 +205,24 @@ from the edge at which code changes (edge 0).
 
 | Phase | Edges | Length |
 |---|---|---|
-| hold (RST) high | set at edge 0, cleared at edge 4 | 4 clocks |
-| wait, bs ignored | bits sampled at edges 5 to 68 | 64 clocks |
-| count | bits sampled at edges 69 to 1092 | 1024 clocks |
-| final count | bits sampled at edges 69 to 4164 | 4096 clocks |
+| hold (RST) high | set at edge 0, cleared at edge 8 | 8 clocks |
+| wait, bs ignored | bits sampled at edges 9 to 72 | 64 clocks |
+| count | bits sampled at edges 73 to 1096 | 1024 clocks |
+| final count | bits sampled at edges 73 to 4168 | 4096 clocks |
 
 The decision and the next code fall on the last counting edge, so a search
-step takes exactly 1092 clocks and the final count 4164. A trial is kept
+step takes exactly 1096 clocks and the final count 4168. A trial is kept
 when it counts more than 512 ones. After six steps the sequencer holds the
 count of either c or c + 1, and a seventh step counts the other. It keeps
 the code whose count lies nearer 512, c on a tie. The seventh step is
 skipped at c = 63. At zero pedestal codes 31 and 32 tie at tt and ss_cold
 (514 and 510 ones), so the tie rule sets the code there. The table gives the
-length of a calibration.
+length of a calibration from the edge at which the search starts.
 
 | Search | Applications | Clocks | Time at 512 kHz |
 |---|---|---|---|
-| seventh step made | 7 steps and the final count | 11,808 | 23.1 ms |
-| seventh step skipped (c = 63) | 6 steps and the final count | 10,716 | 20.9 ms |
+| seventh step made | 7 steps and the final count | 11,840 | 23.1 ms |
+| seventh step skipped (c = 63) | 6 steps and the final count | 10,744 | 21.0 ms |
 
 ok is set when the final count lies within 23 of 2048. The count alone
 decides, so a pedestal beyond the span ends at code 0 or 63 with ok clear,
@@ -233,15 +235,31 @@ to the input.
 | ss_cold | ±3.7 nA |
 | ff_hot | ±5.6 nA |
 
-The table gives the response to reset and to the commands.
+rst_n, cal, load and code_in come from the host and need no timing to clk.
+rst_n asserts asynchronously and is released through a two-flop
+synchroniser. cal and load pass two-flop synchronisers, and their rising
+edges are detected behind them. In the table below, edge 1 is the first
+rising edge of clk after the input changes. A change that falls inside the
+setup window of edge 1 may be taken one edge later.
 
 | Event | Response |
 |---|---|
-| rst_n low | hold rises at once, before any clock edge. code returns to 32, done and ok clear |
-| rst_n rises | hold falls at the fourth rising edge. A cal already high counts as a rising edge |
-| rising edge of cal | a search starts from the first trial, also while a search runs |
-| load | code_in is applied at the next edge with hold and wait, any search is aborted, done and ok clear |
-| load with a rising edge of cal | load is obeyed |
+| rst_n low | hold rises at once, without a clock edge. code returns to 32, done and ok clear |
+| rst_n rises | hold falls at edge 10. code stays 32 and done stays clear |
+| rst_n rises with cal high | cal counts as a rising edge, and the search starts at edge 5 with hold still high |
+| cal rises | the search starts at edge 3 from the first trial, also while a search runs. done falls at edge 3 |
+| load rises | code_in, sampled at edge 2, is applied at edge 3 with hold and wait. Any search is aborted, done and ok clear at edge 3 |
+| hold and wait after a load end | done rises at edge 75, 72 clocks after the code is applied. ok stays clear |
+| cal and load taken at the same edge | load is obeyed |
+
+done therefore never shows the previous result once the command has been
+taken. The host must keep to the timing below.
+
+| Input | Requirement |
+|---|---|
+| cal | high for at least 2 clock periods. Only its rising edge acts |
+| load | high for at least 2 clock periods. Only its rising edge acts |
+| code_in | set before load rises and held until 10 ns after load falls |
 
 The precedence of load over cal at the same edge is not checked by the
 calibration bench. The bench and the flow are described in the Isasigma
@@ -252,46 +270,50 @@ design notes, section 13.
 RST shorts both integrating capacitors (Ci1 and Ci2) through low-threshold
 transmission gates, so the modulator restarts from zero state when it
 falls. hold is high while rst_n is low, so the power-up reset of the host
-holds the modulator until the TIA has settled, and hold falls 4 clocks after
-rst_n rises. Without RST, a current present at power-up overloaded the
-loop, and the first counting window of the chain bench at ss_cold read
-0.3320 against 0.3611 (Isasigma design notes, section 8).
+holds the modulator until the TIA has settled. hold falls after rst_n
+rises at the edge that section 6 gives. Without RST, a current present at
+power-up overloaded the loop, and the first counting window of the chain
+bench at ss_cold read 0.3320 against 0.3611 (Isasigma design notes,
+section 8).
 
 rst_n must stay low until the TIA has settled. At ss_cold the TIA output was
 within 2 mV of its final value 50 us after the start of a 10 us supply
 ramp. The chain bench starts the clock at 12 us and releases RST 24 clocks
 later (58.9 us).
 
-The sequencer raises hold for 4 clocks after every code change and then
-ignores 64 clocks of the stream. The codestep bench runs the whole channel
-at zero input and steps the code with a reset pulse of 4 clocks after each
-change. Recovery counts the clocks from the change until the differential
-output of integrator 2 stays inside its settled range at the new code, and a
-clock still in reset never counts as recovered. The table gives the
-recovery at each corner, from the codestep runs of the CI run that the
-README names.
+The sequencer raises hold for 8 clocks after every code change and then
+ignores 64 clocks of the stream (section 6). A full-span code step swings
+the TIA output to 2.0 FS while RST is high (0 to 63 with a -75 nA
+pedestal at ff_hot), and the output is within 0.065 FS of its final value
+when RST falls. The codestep bench runs the whole channel through the code
+steps in the table below, each followed by RST for 8 clocks. Recovery is
+counted in clocks after RST falls, until the running count of ones stays
+within 2 counts of the density that the settled TIA output v predicts,
+d = 1/2 + v/(2 FS). A stream stuck at 0 or 1 reads 56 clocks, the whole
+step. The limit of 32 clocks keeps the wait of 64 clocks at least twice
+the recovery. The table gives the recovery at each corner (`signoff sim
+signoff/isasigma.toml codestep --corner CORNER -j 1`, extracted core,
+Isasigma design notes, section 8.1).
 
-| Corner | 0 to 32 | 63 to 31 | 31 to 32 | 0 to 32 without reset |
+| Step | Pedestal | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| tt | 4 | 25 | 4 | 0 |
-| ss_cold | 4 | 6 | 4 | 5 |
-| ff_hot | 4 | 6 | 4 | 64 |
+| 0 to 32 | 0 | 0 | 0 | 0 |
+| 63 to 31 | 0 | 0 | 0 | 0 |
+| 31 to 32 | 0 | 0 | 0 | 0 |
+| 0 to 63 | -75 nA | 0 | 0 | 0 |
+| 63 to 0 | -75 nA | 0 | 0 | 0 |
 
-The 25 clocks of the 63 to 31 step at tt come from the bench's steady
-window, 24 clocks long, against a limit cycle of about 27 clocks that the
-modulator shows near zero input. Integrator 2 follows that pattern from the
-first clock after the reset pulse (Isasigma design notes, section 15). The
-step without a reset pulse is printed for comparison and held to no limit.
-
-The bias block starts from any of the supply cases of the startup bench:
-ramps of 1 us, 100 us and 1 ms, and a supply that falls to 0 V in 10 us,
-stays there for 20 us and rises again in 10 us after a first start. The
-bias current 50 us after each ramp was 1.00 of its started value at tt,
-ss_cold and ff_hot in every case (`signoff sim signoff/isasigma.toml startup
---corner CORNER -j 1`, and the CI run). The start-up kick re-arms on a dip,
-because its node falls with the rail through the drain junction of its
-device in the n-well on VDD. The layout of the bias block must keep that
-device there.
+The bias block starts from every supply case of the startup bench: ramps of
+1 us, 100 us and 1 ms, and after a first start a dip to 0 V for 20 us with
+10 us edges and a dip to 1.2 V for 20 us with 1 us edges. The current
+50 us after each ramp is divided by that of a copy of the block whose start
+is forced, and the current 50 us after each dip by its value just before
+the dip, so a block that stays off reads 0. Every case read 1.0000 at tt,
+ss_cold and ff_hot (`signoff sim signoff/isasigma.toml startup --corner
+CORNER -j 1`, Isasigma design notes, section 9.1). The start-up kick
+re-arms on a dip, because its node falls with the rail through the drain
+junction of its device in the n-well on VDD. The layout of the bias block
+must keep that device there.
 
 ## 8. Noise
 
@@ -345,17 +367,23 @@ loops and the integrator OTAs, are given in section 4.
 
 ## 10. Layout
 
-The TIA core tia_amp is drawn by layout/tia_amp.py and measures 483 um by
-236 um, most of it in the four MIM capacitors. Every port is labelled on its
-m3 trunk at the left edge. The input array and all twelve DAC segments form
-one row of fingers mirrored about its axis, with a dummy at each end, and
-the folding sinks are interdigitated. The extracted core holds 170 devices
-against the schematic's 109, because the large devices are drawn in
-several fingers. Its
-sign-off configuration (signoff/tia_amp.toml) found it DRC clean in the
-kit's KLayout deck and in Magic's full rules, with an LVS match. The
-Isasigma design notes, section 7, give the layout and its extracted figures.
-The picture is made by `make layout-png`.
+The TIA core tia_amp is drawn by layout/tia_amp.py and measures 490 um by
+312 um, of which the four MIM capacitors take 11.4 %. Every port is labelled
+on its m4 trunk at the left edge. The input array and all twelve DAC
+segments form one row of fingers mirrored about its axis, with the odd
+fingers drawn as twins the same way round at the axis, two dummies at each
+end and 3 um of well beyond them. The CMFB sense pair, the folding sinks
+and both pairs of top sources are drawn ABBA with end dummies. The tail and
+the folding nodes are fed from the array axis on m4, and every tap strip
+carries m1 tied to its rail at both ends. The static IR drop of every
+current-carrying net is at most 0.47 mV at the high-resistance metal corner,
+as `make layout` prints it. The extracted core holds 192 devices against
+the schematic's 109, because the large devices are drawn in several fingers
+and the matched ones have dummies. Its sign-off configuration
+(signoff/tia_amp.toml) found it DRC clean in the kit's KLayout deck and in
+Magic's full rules, with an LVS match. The Isasigma design notes, section
+7, give the layout, its IR drops and its extracted figures. The picture is
+made by `make layout-png`.
 
 ![Layout of the TIA core tia_amp](tia_amp_layout.png)
 

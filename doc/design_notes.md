@@ -130,56 +130,195 @@ The failures below were in the benches, not in the circuit.
 The core tia_amp is drawn by layout/tia_amp.py, a klayout.db script that
 writes build/gds/tia_amp.gds (`make layout`). Every device is drawn from the
 kit's GDS layers, because the kit's KLayout device generators cover neither
-the lvt devices nor res_high_po. The cell is 483 um by 236 um, most of it in
-the four MIM capacitors, and every port is labelled on its m3 trunk at the
-left edge. The picture doc/tia_amp_layout.png is drawn from that GDS by
+the lvt devices nor res_high_po. The arrangement of the input array lives in
+layout/tia_array.py, and the IR model of the wiring in layout/ir_drop.py.
+The picture doc/tia_amp_layout.png is drawn from the GDS by
 layout/tia_amp_png.py (`make layout-png`).
 
-The cell is built in horizontal bands: the tails with the filter resistors,
-the input array with the four MIM capacitors, the CMFB pair, the folded
-cascode with its bias, and the segment switches with the code inverters. The
-main devices and all twelve segments form one row of 56 um fingers under one
-n-well, tied to the tail by six tap columns. The two halves of the row mirror
-each other about the array axis, so every device with an even number of
-fingers has its centroid on the axis. The single-finger segments (14, 28 and
-56 um) sit next to the axis in mirrored pairs, the odd fingers of the main
-devices leave their centroids 0.78 um either side of it, and one shorted
-dummy closes each end. The CMFB sense pair and its reference lie across the
-array, centred on its axis. The folding sinks are interdigitated ABBAABBA.
+The cell measures 489.7 um by 311.9 um (152,734 um2, the figure of
+`signoff run signoff/tia_amp.toml`). The first drawn core measured 483 um by
+236 um, and its MIM capacitors took 15.1 % of it, not most of it as these
+notes once said. The table below gives the shares of the present cell,
+measured on the drawn shapes.
 
-The extracted core holds 170 devices against the schematic's 109, as the
+| Part | Area (um2) | Share |
+|---|---|---|
+| Four MIM capacitors (capm) | 17,342 | 11.4 % |
+| Trunk field left of x = 0 | 20,305 | 13.3 % |
+| Tails, tail reference and CMFB tail (n-well) | 10,046 | 6.6 % |
+| Input array (n-well) | 5,714 | 3.7 % |
+| Whole cell | 152,734 | 100 % |
+
+### 7.1 Floorplan and routing
+
+The cell is built in bands, from the bottom: the filter resistors, the tail
+reference, the CMFB tail and the two tails as rows turned by 90 degrees; the
+input array with the four MIM capacitors beside it; the CMFB sense row, also
+turned and centred on the array axis; the folding sinks with the cascodes,
+the bias mirrors and the CMFB loads; and the top sources with their bias,
+the segment gate switches and the code inverters. The sinks' island is
+centred on the array axis too.
+
+Each terminal of a band leaves on an m2 stub to an m3 track in the channel
+below or above it. A source or drain strip carries its stub over its whole
+length, with via1 cuts along the strip, so the strip's m1 has m2 beside it.
+Stubs are as wide as the net asks and the neighbouring stubs allow, and
+every stub lands on its track with an array of via2 cuts. Each net has one
+m4 trunk left of x = 0, joined to its tracks by via3 arrays, and every port
+is labelled on its trunk. The tail and the two folding nodes have no trunk.
+They are joined by m4 risers over the cell instead, so their current never
+travels to the left edge.
+
+### 7.2 Taps
+
+Every substrate and well tap strip carries m1 along its whole length with a
+contact at every licon, and each end of the strip has its own stub to the
+body track of the channel, so the strip is tied to its rail at both ends.
+The n-well tap columns of the input array run the full 56 um height with
+m1 and contacts along them, are tied to the tail tracks above and below the
+array, and share m1 with the tail strip beside them. In the turned rows each
+tap column shares m1 with the source strip beside it over its whole length,
+and that strip carries the m2 and m3 strap of its net. No tap is joined to
+its rail by li alone.
+
+### 7.3 Wiring and IR drops
+
+The wires that carry bias current are sized for it. The table below lists
+the widths.
+
+| Net | Current at tt | Wiring |
+|---|---|---|
+| tail | 105.1 uA | m2, m3 and m4 straps 2.8 um wide along both drain strips of the tails; one m4 riser 4 um wide at the array axis to the 3 um tail tracks above and below the array |
+| fold_p, fold_n | 75.4 uA each | 2 um tracks; two m4 risers 3 um wide per node, at 1 and 3 sink pitches (16.29 um) either side of the axis, each on a drain strip of the sinks |
+| top_p, top_n | 22.8 uA each | 1 um tracks between the top sources and the cascodes |
+| OUTP, OUTN | 22.8 uA each | 2 um tracks, 2 um trunks |
+| VDD | 189 uA | 4 um trunk, 3 um tracks, m2 and m3 straps 2.8 um wide along every source strip of the tails, continued to the trunk |
+| VSS | 194 uA | 4 um trunk, 6 um track over the sinks' sources |
+
+The IR drop of each net is computed by layout/ir_drop.py from the drawn
+wiring. While the script draws, it records every strip with its m1 and m2,
+every stub, track, trunk, riser and strap with its width and length, and the
+number of cuts in every joint. From these it builds a resistor network for
+each net: strips in pieces of at most 5 um and straps in pieces of at most
+10 um, each carrying its share of the current of the fingers beside it.
+Sheet resistances come from the extract section of the kit's Magic tech
+file (sky130A.tech, typical and high-resistance variants), for example m1
+and m2 0.125 and 0.145 ohm/sq, m3 and m4 0.047 and 0.056 ohm/sq, via2 3.41
+and 8 ohm a cut. Drain currents per um of width come from an operating
+point of the schematic at tt and 27 C, and the two halves of the input
+array each carry 52.55 uA over the devices that the code turns on. VDD and
+VSS are referred to their labels, which sit at the middle source strip of
+the tails and on the sinks' source track. The drop of a net is the largest
+difference of potential within it, the worst of codes 0, 31 and 63.
+`make layout` prints the table below and fails if any drop exceeds 0.5 mV
+at the high-resistance corner.
+
+| Net | Typical (mV) | High-resistance corner (mV) | Worst code |
+|---|---|---|---|
+| tail | 0.231 | 0.282 | 63 |
+| fold_n | 0.150 | 0.189 | 63 |
+| fold_p | 0.131 | 0.167 | 63 |
+| top_p | 0.110 | 0.157 | 0 |
+| top_n | 0.170 | 0.246 | 0 |
+| OUTP | 0.353 | 0.441 | 0 |
+| OUTN | 0.373 | 0.465 | 0 |
+| VDD | 0.276 | 0.333 | 0 |
+| VSS | 0.243 | 0.295 | 0 |
+
+As a check, the core was extracted once with Magic's wire resistance
+(parasitics = "rc" in a copy of signoff/tia_amp.toml) and an operating point
+of that netlist in the noise bench's fixture was run at tt, codes 0 and 63.
+The spread of potential among Magic's wire nodes was 0.17 mV on the tail,
+0.04 to 0.07 mV on the folding nodes, 0.01 and 0.16 mV on top_p and top_n,
+0.24 mV on VDD and 0.19 mV on VSS, each below the figure of the table.
+Magic also puts resistance between its wire nodes and the device terminals
+through the contacts and the diffusion, which the device models already
+hold, so those terminals were left out of the comparison.
+
+The first cut of the present wiring printed 0.498 mV on fold_n and 1.15 to
+1.32 mV on OUTP and OUTN at the high-resistance corner. The failures table
+below gives the causes.
+
+### 7.4 Matching
+
+The input array is one row of 56 um fingers under one n-well on the tail.
+Units of two fingers share a drain, so each unit carries current both ways,
+and the two halves of the row mirror each other about the axis. Every device
+with an even number of fingers therefore has its centroid on the axis and as
+many fingers with the drain on the left as on the right. Each main device
+has 13 fingers, and segments 0 to 2 have one each. These odd fingers sit at
+the axis as twins drawn the same way round: the 28 um segments, then two
+islands of four fingers (one main device finger, the 56 um segment and two
+more main fingers on each side), then the 14 um segments, each twin beside
+its partner. The taps split the row into islands, and an island edge holds
+only a main finger, the p device on one edge and the n device on the other,
+or a shorted dummy. Two dummies close each end of the row, and the n-well
+reaches 3.09 um beyond them. The table below gives, for each pair of twins,
+the fingers, the centroid relative to the axis and the turn (fingers with
+the drain on the right less those with it on the left), from
+layout/tia_array.py.
+
+| Pair | Fingers | Centroid p (um) | Centroid n (um) | Turn p | Turn n | Edge fingers |
+|---|---|---|---|---|---|---|
+| main | 13 | -0.61 | +0.71 | +1 | +1 | 4 and 4 |
+| bit 0 (14 um) | 1 | +6.69 | +8.57 | +1 | +1 | 1 and 1 |
+| bit 1 (28 um) | 1 | -8.57 | -6.69 | +1 | +1 | 1 and 1 |
+| bit 2 | 1 | -3.52 | +2.23 | -1 | -1 | none |
+| bit 3 | 2 | 0 | 0 | 0 | 0 | none |
+| bit 4 | 4 | 0 | 0 | 0 | 0 | none |
+| bit 5 | 8 | 0 | 0 | 0 | 0 | none |
+
+The small pairs are drawn ABBA with end dummies. The CMFB sense pair sits in
+46.5 um fingers between the two halves of its reference, with a shorted
+dummy at each end. The folding sinks are AABBBBAA in units that share a
+drain, with a shorted dummy on VSS at each end. Both pairs of top sources
+are ABBA. Their outer strips are drains, so each end dummy has its gate,
+source and drain on that drain, top_p for the fixed pair and top_n for the
+CMFB pair, which keeps the two nodes alike (135 fF and 144 fF of wiring).
+The two cascode pairs are drawn the same way round.
+
+### 7.5 Devices and extracted figures
+
+The extracted core holds 192 devices against the schematic's 109, as the
 table below lists.
 
 | Devices | Schematic | Extracted | Reason |
 |---|---|---|---|
-| input array | 14 | 62 | 56 um fingers, the 14 um and 28 um segments one finger each, two dummies |
+| input array | 14 | 66 | 56 um fingers, the 14 um and 28 um segments one finger each, six shorted dummies |
 | tails | 2 | 4 | 420 um fingers |
-| CMFB reference | 1 | 2 | 93 um fingers, as wide as the sense pair |
-| folding sinks | 2 | 8 | 14.4 um fingers, see below |
+| tail reference and CMFB tail | 2 | 4 | two fingers each, so that both outer strips are sources |
+| CMFB sense pair and reference | 3 | 10 | 46.5 um fingers, ABBA, two dummies |
+| folding sinks | 2 | 10 | 14.4 um fingers, AABBBBAA, two dummies |
+| top sources, fixed and CMFB | 4 | 12 | two fingers each, ABBA, two dummies a pair |
 | VCM and tail filter resistors | 2 | 6 | 250 um and 25 um pieces in series |
-| all others | 88 | 88 | one finger each |
+| all others | 80 | 80 | one finger each |
 
-The figures below come from `signoff run signoff/tia_amp.toml`, which ended
-SIGNOFF PASS (DRC clean in the kit's KLayout deck and in Magic's full rules,
-LVS match, capacitance extraction, and the layout fault caught by LVS). The
-schematic figures come from `signoff sim signoff/tia_amp.toml BENCH --corner
-CORNER --schematic`, with the estimated wire loads removed and the junction
-areas of the drawn fingers.
+The extracted figures below come from `signoff run signoff/tia_amp.toml
+-j 2`, which ended SIGNOFF PASS (DRC clean in the kit's KLayout deck and in
+Magic's full rules, LVS match, capacitance extraction, both rows met and the
+layout fault caught by LVS). The schematic figures come from `signoff sim
+signoff/tia_amp.toml BENCH --corner CORNER --schematic`. Both were run with
+the benches' Cs1 of 28.8 pF a side.
 
 | Figure | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | noise at 85 C, worst of codes 0, 31, 63 (pA) | schematic | 10.708 | 10.040 | 11.648 |
-| | extracted | 10.707 | 10.038 | 11.648 |
-| tia_pm (deg) | schematic | 79.77 | 82.20 | 76.54 |
-| | extracted | 79.65 | 82.05 | 76.38 |
+| | extracted | 10.705 | 10.035 | 11.648 |
+| tia_pm (deg) | schematic | 78.69 | 81.44 | 75.06 |
+| | extracted | 78.54 | 81.27 | 74.86 |
 | tia_cm_pm (deg) | schematic | 68.78 | 75.26 | 64.55 |
-| | extracted | 68.29 | 74.55 | 64.07 |
+| | extracted | 68.01 | 74.16 | 63.87 |
 
-Each folding node carries about 306 fF of wiring capacitance, against the
-20 fF that the schematic estimated. About half of it couples to the tail
-through the long strips of the array, and about 40 fF to the input on the
-same side. It lowers tia_pm by 0.12 to 0.16 degrees and the common-mode
-margin by 0.5 to 0.7 degrees, and leaves the noise unchanged.
+Each folding node carries about 515 fF of wiring capacitance (306 fF in the
+first drawn core), 312 to 321 fF of it to the tail, because the m2 strap of
+each drain strip runs beside the straps of the tail strips. It lowers tia_pm
+by 0.15 to 0.20 degrees and the common-mode margin by 0.7 to 1.1 degrees,
+and leaves the noise unchanged.
+
+### 7.6 Failures met
+
+The table lists the failures met while drawing the core. The first four
+rows are from the first drawn core, the others from the present wiring.
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -187,10 +326,21 @@ margin by 0.5 to 0.7 degrees, and leaves the noise unchanged.
 | li enclosing end contacts by less than 0.08 um, tap contacts within 0.12 um of the tap end, filter resistors' RPM 0.3 um apart | Strips drawn to the contact pitch only | li runs 0.08 um past the end contacts, tap contacts stop 0.12 um short, resistors 1 um apart |
 | Diffusion beyond 14.9 um of a substrate tap in Magic's full DRC | Sinks first planned as 28.75 um fingers between two tap strips | Sinks drawn as 14.375 um fingers, four more devices |
 | LVS refused the schematic | The estimated wire loads are ideal capacitors | Removed once the layout was drawn |
+| Tap strips joined to their rail by li with one mcon at the left end, about 11 kOhm to the far end of the sinks' strip | The m1 stubs from the devices to the channels crossed the strips, so the strips could carry no m1 | Stubs on m2 and tracks on m3, trunks on m4; m1 and contacts along every strip, tied at both ends |
+| Tail fed from one end through 0.26 um m1 and one via2, about 3.5 mV of source drop in the tails and 1.37 mV across the array | Every net reached its devices from one m3 trunk at the left edge on 0.4 um tracks | Straps along the tails' strips, m4 risers at the array axis and at the sinks, tracks and stubs sized for their current |
+| LVS found an extra pfet_01v8_lvt on top_p | The first end dummies of the top sources had their gate on VDD and both strips on top_p, which is no shorted device | Gate, source and drain of each such dummy on the drain net |
+| via2 and via3 spacing, and merged via3 cuts, at the trunk field | The straps of neighbouring turned rows overlapped, each with its own cut array | Straps kept inside their row, feeds as wide as their strap |
+| m3 spacing of 0.045 um at the trunks of the CMFB row | Stacks of gate lines 0.645 um apart each had a 0.6 um m3 pad | Close stacks of one net share an m3 bar |
+| m3 enclosure of via2 of 0.05 um at track ends, m4 enclosure of via3 at trunk ends | Tracks ended at the stub edge, trunks 1.5 um past the last track centre | Tracks run 0.15 um past the last stub, trunks 3.5 um past the last track centre |
+| 0.498 mV on fold_n and 1.15 to 1.32 mV on OUTP and OUTN at the high-resistance corner | Stubs sized for the array (0.8 um) also at the sinks, cascode stubs pinched to 0.3 um between neighbouring islands, the array's drain channel 17 um above it over the taller MIMs, and the nmos and pmos cascodes 136 um apart | Stubs as wide as the pitch allows, cascode islands 1.5 um apart, the array raised to the top of its band, current tracks next to the parts, cascodes of both rows near each other, 2 um trunks for OUTP and OUTN |
+| 0.31 mV along the tails' drain straps | A 340 um strap of m2 and m3 from the riser to the far end | m4 added to the tail straps |
+| top_p carried 81 fF more wiring than top_n, and all four end dummies | Both ABBA pairs had top_p outside | The CMFB pair is drawn with top_n outside |
+| The IR script took 24 s and eight threads | numpy's BLAS used every core for small dense solves | One thread, 2 s |
 
-The layout fault (tests/faults/segment_drain_on_other_fold.patch) straps the
-drain of the 28 um segment on the INP side to the wrong folding node, and LVS
-catches it.
+The layout fault (tests/faults/segment_drain_on_other_fold.patch) draws the
+drain strip of the 28 um segment on the INP side on fold_p instead of
+fold_n, and LVS catches it (unmatched fold_n and fold_p nets in the signoff
+run above).
 
 ## 8. Modulator reset and code steps
 
@@ -244,16 +394,17 @@ density or power figure in the fourth digit, so VCM is not stiffened. The
 figure itself moves with the time grid, between 39 and 50 mV at ss_cold in
 runs that differed only in their saved nodes.
 
-The codestep bench runs the whole channel at zero input current, where codes
-31 and 32 both null within half an LSB. The code inputs come from PWL
-sources with 1 ns edges through 1 kOhm, 5 ns after a rising clock edge, in
-the sequence 0, 32, 63, 31, 32, 0 and 32. Every change but the last is
-followed by a reset pulse of 4 clocks. Integrator 2's differential output is
-read once a clock, at 0.45 of the period after each rising edge. Its steady
-range at a code joins every settled 24-clock window at that code, widened by
-10 % of its span on each side, and the recovery is the number of clocks from
-the change until the reading stays inside it. A clock still in reset never
-counts as recovered, so 4 means recovered as soon as RST falls.
+The first codestep bench, which section 8.1 replaces, ran the whole channel
+at zero input current, where codes 31 and 32 both null within half an LSB.
+The code inputs came from PWL sources with 1 ns edges through 1 kOhm, 5 ns
+after a rising clock edge, in the sequence 0, 32, 63, 31, 32, 0 and 32.
+Every change but the last was followed by a reset pulse of 4 clocks.
+Integrator 2's differential output was read once a clock, at 0.45 of the
+period after each rising edge. Its steady range at a code joined every
+settled 24-clock window at that code, widened by 10 % of its span on each
+side, and the recovery was the number of clocks from the change until the
+reading stayed inside it. A clock still in reset never counted as
+recovered, so 4 meant recovered as soon as RST fell.
 
 | Corner | 0 to 32 | 63 to 31 | 31 to 32 | 0 to 32 without reset | Run time |
 |---|---|---|---|---|---|
@@ -261,7 +412,7 @@ counts as recovered, so 4 means recovered as soon as RST falls.
 | ss_cold | 4 | 4 | 4 | 0 | 5 min 47 s |
 | ff_hot | 4 | 4 | 4 | 0 | 5 min 18 s |
 
-The step without reset does not overload, because the TIA peaks at -110 mV
+The step without reset did not overload, because the TIA peaked at -110 mV
 (0.76 FS) at ss_cold for the 41 mV offset step, well short of the ideal six
 times, since its loop bandwidth and Co slow the edge. No downward or
 full-span step was run without reset. The run time is above the plan's
@@ -272,15 +423,113 @@ full-span step was run without reset. The run time is above the plan's
 | The step without reset read 90 clocks at ff_hot while integrator 2 never passed 110 mV | The steady range came from one 24-clock window. A second-order loop at a DC input idles in patterns that depend on its past | The steady range joins every settled window at the same code |
 | Windows moved by one count between otherwise equal runs | ngspice's thread setting changes the time steps | `set num_threads=1` in chain and codestep |
 
+### 8.1 Full-span steps with an 8-clock reset
+
+The design review found two faults in the first bench (the design review,
+findings on the code-step recovery figure and on the full-span code step).
+Its recovery read 137 to 174 clocks on a full-span step while the first
+counting window lay within 0.7 counts of the predicted density, and the TIA
+was still 0.21 to 0.41 FS off its final value when a 4-clock reset fell
+after such a step. The sequencer now holds RST for 8 clocks after every
+code change (the datasheet, section 6), and the bench was rebuilt around it.
+
+The codestep bench drives RST as hold does. It rises 5 ns after the rising
+edge at which the code changes and falls 5 ns after the eighth edge that
+follows. The codes are 0, 32, 63, 31 and 32 at zero input, then 0, 63 and 0
+with a pedestal of -75 nA, which moves in 1 us together with the change to
+code 0 at clock 232. The changes to 63 at clock 88 and to 0 at clock 232
+only set up the next step, which follows 16 clocks later. The step of the
+first bench without a reset pulse is no longer run. The table gives the
+judged steps, with clocks counted from the first rising edge.
+
+| Step | Pedestal | Code change at clock | Decisions judged |
+|---|---|---|---|
+| 0 to 32 | 0 | 24 | 56 |
+| 63 to 31 | 0 | 104 | 56 |
+| 31 to 32 | 0 | 168 | 56 |
+| 0 to 63 | -75 nA | 248 | 56 |
+| 63 to 0 | -75 nA | 312 | 56 |
+
+Recovery is judged by the count of ones against the density that the
+settled TIA output predicts (benches/codestep_post.py). The differential
+TIA output is read at 0.45 of the period after each rising edge, near the
+end of ph1 where Cs1 samples it, and its mean over the last 16 clocks of
+the step is the settled output v. It predicts d = 1/2 + v/(2 FS), with
+FS = (Cd1/Cs1) VDD from the drawn ratio 1.28/14.4, which the scaling of
+integrator 1 keeps. The decisions are counted from the first one made after
+RST falls, which is read at the ninth edge after the change. The loop is
+recovered at clock k when the running count of ones from k stays within
+2 counts of d times the clocks counted, up to the last decision before the
+next change. The recovery is the smallest such k. A k that leaves fewer
+than 24 clocks to the end of the step proves nothing, so the recovery is
+then the whole step, 56 clocks, above the row's limit of 32.
+
+The tolerance follows from the loop. With integrator gains of 1/2, the
+running count from zero state differs from d times the clocks by
+integrator 1's state over FS. An ideal loop of those gains, computed in a
+few lines of Python outside the project, stayed within 1.4 counts from zero
+state at densities of 0.2 to 0.8 over 64 clocks.
+
+The figures below come from `signoff sim signoff/isasigma.toml codestep
+--corner CORNER -j 1` on the extracted core, with integrator 1 as section
+16.4 gives it. Each cell gives the recovery in clocks and, in parentheses,
+the largest distance of the running count from the prediction after it, in
+counts.
+
+| Step | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0 to 32 | 0 (0.94) | 0 (0.62) | 0 (0.56) |
+| 63 to 31 | 0 (0.61) | 0 (0.62) | 0 (0.55) |
+| 31 to 32 | 0 (0.62) | 0 (0.62) | 0 (0.56) |
+| 0 to 63 at -75 nA | 0 (1.26) | 0 (1.06) | 0 (1.08) |
+| 63 to 0 at -75 nA | 0 (0.66) | 0 (0.84) | 0 (0.71) |
+| Run time | 12 min 39 s | 12 min 30 s | 11 min 8 s |
+
+The TIA output of the same runs, read once a clock, gave the figures
+below for the full-span steps. FS is that of the corner (160, 144 and
+176 mV).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| TIA peak while RST is high, 0 to 63 (FS) | 1.93 | 1.75 | 2.01 |
+| TIA off its final value when RST falls, 0 to 63 (FS) | 0.038 | 0.065 | 0.014 |
+| TIA off its final value when RST falls, 63 to 0 (FS) | 0.037 | 0.065 | 0.014 |
+| Settled TIA output at code 63 (mV) | -75.78 | -72.39 | -77.45 |
+| Settled TIA output at code 0 (mV) | +16.96 | +8.24 | +24.80 |
+| Integrator 2 peak, worst step (mV) | 157.0 | 98.4 | 120.6 |
+
+The run times were taken on a machine running six to eight other
+simulations. In the same hour and on the same machine, the first bench
+(368 clocks) took 13 min 30 s at tt, where the CI run of section 5 gave it
+5 min 20 s to 5 min 42 s, so the present deck of 376 clocks costs about as
+much. A draft with 64 judged decisions a step (432 clocks) took 12 min
+49 s at tt and was cut to the present windows.
+
+A stuck stream misses the row. With the stream of each of the three runs
+above replaced by a constant 0 or 1, the post script read 56 clocks for
+every step. A copy of the tree with OTA1 unbiased (the IBIAS1 port of dsm
+on VSS) read 0, 0, 0, 56 and 13 clocks at tt, so the row missed. At zero
+input that broken loop still toggled at a density of 1/2, which is what
+zero input predicts, so only the full-span steps showed it (0.464 against
+0.261 after 0 to 63).
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Recovery of 137 to 174 clocks on a full-span step in a review run, with the first window within 0.7 counts of the predicted density | The steady range of integrator 2 came from two 24-clock windows, narrower than the loop's idle patterns at code 63 | Recovery judged by the running count against the density that the settled TIA output predicts |
+| TIA 0.21 to 0.41 FS off its final value when a 4-clock RST fell after a full-span step, 0.91 FS absolute with -75 nA | A 4-clock reset is shorter than the TIA's settling after a 63-code offset step | RST held for 8 clocks. The TIA is within 0.065 FS of its final value when RST falls |
+| 12 min 49 s at tt for a draft of 432 clocks | 64 judged decisions a step | 56 judged decisions a step, with at least 24 clocks of tracking after a recovery |
+
 ## 9. Bias start-up after a dip
 
-The startup bench runs four copies of the bias block with their consumer
-loads, each from its own supply through 10 Ohm: ramps of 1 us, 100 us and
-1 ms, and a supply that falls to 0 V in 10 us, stays there for 20 us and
-rises again in 10 us, after a first start. The 10 us edges are those of a
-regulator whose output capacitance is drained by its load and recharged at
-its current limit. `signoff sim signoff/isasigma.toml startup --corner
-CORNER -j 1` gave every ratio as 1.00 at tt, ss_cold and ff_hot.
+The first startup bench, which section 9.1 replaces, ran four copies of the
+bias block with their consumer loads, each from its own supply through
+10 Ohm: ramps of 1 us, 100 us and 1 ms, and a supply that falls to 0 V in
+10 us, stays there for 20 us and rises again in 10 us, after a first start.
+The 10 us edges are those of a regulator whose output capacitance is
+drained by its load and recharged at its current limit. Each ratio was the
+current 50 us after the ramp or the dip over the current 500 us after it.
+`signoff sim signoff/isasigma.toml startup --corner CORNER -j 1` gave every
+ratio as 1.00 at tt, ss_cold and ff_hot.
 
 The plan expected that a kick node already charged could leave the core off
 after a brown-out. A copy of the deck with the kick node, the loop node and
@@ -295,8 +544,68 @@ that the layout must keep xmd in the n-well on VDD.
 Copies of the deck checked the margin further: dips with fall times of 1,
 10 and 100 us and rise times up to 1 ms, and partial dips to 0.2 to 0.8 V,
 all gave ratios of 1. With xms removed, the ratios read 2.46 and 2.42 at
-ss_cold, so the bench catches a missing start-up there. At ff_hot the core
+ss_cold, so that bench caught a missing start-up there. At ff_hot the core
 started on leakage alone, so it would not.
+
+### 9.1 Forced-start reference and partial dip
+
+The first bench could not fail for a dead bias, because a core that never
+started, or stayed off after the dip, read about 1 (the design review,
+finding on the startup row). The bench now runs six copies of the block,
+each with its consumer loads and its own supply through 10 Ohm, and
+spice/bias.spice is unchanged. The table gives the copies and how each case
+is read. A start case divides the copy's IBTIA current by that of the
+forced copy at the same instant, and a dip case divides it by the copy's
+own current at 199 us, just before the rail falls.
+
+| Copy | Supply | Start case read at | Dip case read at |
+|---|---|---|---|
+| fast | ramp of 1 us | 51 us | |
+| slow | ramp of 100 us | 150 us | |
+| long | ramp of 1 ms | 1050 us | |
+| dip | ramp of 10 us, 0 V from 210 us to 230 us with 10 us edges | 60 us | 290 us |
+| partial | ramp of 10 us, 1.2 V from 201 us to 221 us with 1 us edges | 60 us | 272 us |
+| forced | VDD throughout, 1 uA into the loop node for the first 5 us | | |
+
+The injected current starts the forced copy before the run begins and
+stops 6 us into it, so its current is the block's started operating point
+at the corner whatever the kick does. A reference under 0.1 uA means that
+the block was off where it was read, and the case then reads 0.
+startup.ratio is the case farthest from 1, and every case is printed
+(benches/startup_post.py). The consumer loads are diodes at the density of
+the mirror inputs, 9.6 um wide for the 24 uA of OTA1.
+
+`signoff sim signoff/isasigma.toml startup --corner CORNER -j 1` gave
+1.0000 for all seven cases at tt, ss_cold and ff_hot, in 6.7 to 7.7 s a
+corner. The table gives the forced copy and the partial dip.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| IBTIA of the forced copy (uA) | 4.9886 | 5.1518 | 5.0467 |
+| IBTIA at 210 us, with the rail at 1.2 V (uA) | 4.78 | 3.42 | 4.81 |
+| IBTIA 0.5 us after the rail is back (uA) | 4.989 | 5.152 | 5.047 |
+| VCM of the forced copy (V) | 0.8998 | 0.8098 | 0.9897 |
+
+The core keeps running at 1.2 V and returns to its current before the dip
+within 0.5 us of the rail, as the design review had found in a run of its
+own. After the dip to 0 V it is back by 5 us after the rail.
+
+A core that stays off misses the row. The planted fault
+(tests/faults/startup_kick_into_sense.patch) puts the drain of xms on the
+sense node, so the kick turns the sensing device on and holds the loop node
+low. In a patched copy of the tree every case read 0 at tt and ss_cold,
+and at ff_hot the start cases read 0.0018, the dips 0 and the 1 ms ramp 1,
+because leakage there charges the kick node and the core starts some
+hundreds of microseconds later. startup.ratio read 0 at all three corners.
+Three slips that only disable the kick (the gate of xms on VDD or on the
+mirror gate, the gate of xmd on VSS) read 0 at tt and ss_cold but 1 at
+ff_hot, where leakage starts the core within 50 us of the fast ramp, so
+none of them was taken as the planted fault.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The startup row read 1 for a core that never started or stayed off after a dip | Each current was divided by the same copy's current 500 us later | Start cases divided by a forced-start copy, dips by the copy's own current before the dip, worst case farthest from 1 |
+| A planted slip that disables the kick passed at ff_hot | Leakage alone starts the core at 85 C | The planted fault drives the kick into the sense node, which holds the core off at every corner |
 
 ## 10. Corner crossings
 
@@ -378,19 +687,46 @@ whole error is the resistor corner's.
 ## 11. Mismatch of the drawn core
 
 The residual row is judged on nominal devices, so the project row
-residual_mismatch runs the trim search on 30 mismatch draws at tt. With the
-extracted core, `signoff sim signoff/isasigma.toml dacspan trim --corner tt`
-gave residuals from 1.105 nA to 2.371 nA (worst sample 18, limit 6 nA) and
-reaches from 116.06 nA to 119.13 nA. The midpoint of the two nulls of each
-sample gives the random input offset, whose sigma was 0.365 mV (0.912 nA
-times 400 kOhm), against the 0.6 mV of the plan. The schematic gave 0.357 mV
-and a worst residual of 2.383 nA. The clean-clone CI run gave the same worst
-residual (2.371 nA, sample 18), and the worst reach of its mismatch runs was
-92.23 nA at ss_cold.
+residual_mismatch runs the trim search on 30 mismatch draws at tt. The
+mismatch row of the span, pedestal_range_mismatch, takes 30 draws at every
+corner. The table below gives the channel's runs on the present drawn core,
+each `signoff sim signoff/isasigma.toml BENCH --corner CORNER -j 1` with the
+extracted core, next to the first drawn core's figures where they were
+recorded.
+
+| Bench and corner | Row | Present core | First drawn core |
+|---|---|---|---|
+| dacspan, tt | pedestal_range | 118.35 nA | |
+| dacspan, tt | pedestal_range_mismatch, worst of 30 | 116.04 nA (sample 2), best 118.87 nA | 116.06 nA, best 119.13 nA |
+| dacspan, ss_cold | pedestal_range | 94.33 nA | |
+| dacspan, ss_cold | pedestal_range_mismatch, worst of 30 | 92.30 nA (sample 2), best 94.84 nA | 92.23 nA |
+| dacspan, ff_hot | pedestal_range | 145.66 nA | |
+| dacspan, ff_hot | pedestal_range_mismatch, worst of 30 | 142.84 nA (sample 2), best 146.19 nA | |
+| trim, tt | residual | 1.803 nA | |
+| trim, tt | residual_mismatch, worst of 30 | 2.106 nA (sample 22), best 0.980 nA | 2.371 nA (sample 18), best 1.105 nA |
+
+Every row has its limit (at least 75 nA, at most 6 nA) with a wide margin.
+The runs with `--samples 30` at tt (dacspan and trim) and at ss_cold
+(dacspan) gave the same figures as the plain runs, because both mismatch
+rows carry their 30 draws in the configuration. The ff_hot run with
+`--samples 30` was not made for that reason.
+
+The midpoint of the two nulls of each draw of the trim run gives the random
+input offset. Its sigma was 1.018 nA, or 0.407 mV at 400 kOhm, against
+0.365 mV with the first drawn core, 0.357 mV with the schematic and the
+0.6 mV of the plan. The extracted netlist names its devices in another
+order, so each draw gives other devices other values, and a sigma from 30
+draws is known to about 13 %. The difference is within that.
 
 | Failure | Cause | Fix |
 |---|---|---|
 | Some dacspan samples of the extracted core took 4 minutes against 8 s | On about one draw in six, every point of a DC sweep fell back to gmin stepping from a converged neighbour. A 1 TOhm shunt on every node helped some draws and not others, and was not kept | dacspan steps 5 nA over the same range, and trim's null sweeps 1 nA, so a slow draw costs about 50 s |
+
+The dacspan run at ff_hot took 1100 s against 170 to 180 s at tt and
+ss_cold, slow draws included. The DAC fault of the project
+(tests/faults/dac_msb_swapped.patch), applied to a copy with the present
+core, gave a reach of -2.93 nA at tt (worst draw -6.89 nA), so dacspan still
+catches it.
 
 ## 12. Model of errors and noise
 
@@ -629,53 +965,66 @@ The failures below were met while the model and its benches were built.
 
 The sequencer isasigma_cal (rtl/isasigma_cal.sv) runs the
 successive-approximation search of the offset DAC code on the bitstream,
-clocked by the 512 kHz modulator clock. It is one module with one clock and
-an asynchronous reset on rst_n only. Every search is a chain of code
-applications. Each applies a code, raises hold (RST) for 4 clocks, waits 64
-clocks with bs ignored and then counts ones over a window of 1024 clocks, or
-4096 for the final count.
+clocked by the 512 kHz modulator clock. It is one module with one clock.
+rst_n clears it asynchronously and is released through a two-flop
+synchroniser, and cal and load pass two-flop synchronisers of their own
+(section 13.9). Every search is a chain of code applications. Each applies a
+code, raises hold (RST) for 8 clocks, waits 64 clocks with bs ignored and
+then counts ones over a window of 1024 clocks, or 4096 for the final count.
 
 ### 13.1 Schedule
 
 The edge at which code takes its new value is edge 0 of an application.
-Hold is high after edges 0 to 3 and low from edge 4, the wait covers the
-bits sampled at edges 5 to 68, and the window counts the bits sampled at
-edges 69 to 1092. The last bit of a window is added to the count
-combinationally, so the decision and the next code fall on edge 1092 and
+Hold is high after edges 0 to 7 and low from edge 8, the wait covers the
+bits sampled at edges 9 to 72, and the window counts the bits sampled at
+edges 73 to 1096. The last bit of a window is added to the count
+combinationally, so the decision and the next code fall on edge 1096 and
 the applications follow each other without a gap. A step therefore takes
-exactly 1092 clocks, and the final count 4164. The table gives the length of
-a whole calibration.
+exactly 1096 clocks, and the final count 4168. The table gives the length of
+a whole calibration from the edge at which the search starts.
 
 | Search | Applications | Clocks | Time at 512 kHz |
 |---|---|---|---|
-| seventh step made | 7 steps and the final count | 11,808 | 23.1 ms |
-| seventh step skipped (c = 63) | 6 steps and the final count | 10,716 | 20.9 ms |
+| seventh step made | 7 steps and the final count | 11,840 | 23.1 ms |
+| seventh step skipped (c = 63) | 6 steps and the final count | 10,744 | 21.0 ms |
 
 The final code is applied with its hold and wait even when it equals the
 code last counted, so every search has the same shape.
 
+The hold of 8 clocks follows the design review, finding on the TIA after a
+full-span code step: after 4 clocks the TIA was still 0.69 FS off at
+ss_cold, and within about 0.07 FS after 8. The model's Schedule carries the
+same hold, wait, windows and ok band as the RTL's localparams. The test
+test_rtl_schedule_equals_the_model_schedule reads the localparams and
+compares them, and the bench takes the ok band of its band-edge streams from
+the model's Schedule.
+
 ### 13.2 Registers
 
-The module holds 63 flip-flops, which the table lists.
+The RTL holds 74 flip-flops, which the table lists. Synthesis re-encodes
+phase and stage one-hot, so the netlist holds 77.
 
 | Register | Bits | Reset | Function |
 |---|---|---|---|
+| reset_sync | 2 | 0 | release synchroniser of rst_n, cleared by rst_n itself |
+| cal_sync, load_sync | 3, 3 | 0, 0 | two synchroniser flops and the previous level, for the edge detectors |
+| code_sample | 6 | none | code_in, one edge before the synchronised load acts |
 | code | 6 | 32 | DAC code, the trial during a search |
-| done, ok | 1, 1 | 0, 0 | search ended, final count within 23 of 2048 |
-| hold | 1 | 1 | RST of the modulator, set asynchronously by rst_n |
+| done, ok | 1, 1 | 0, 0 | search or load ended, final count within 23 of 2048 |
+| hold | 1 | 1 | RST of the modulator, set at once while rst_n is low |
 | phase | 2 | hold | idle, hold, wait or count |
-| stage | 2 | apply | SAR step, seventh step, final count, or a code applied without a count |
-| timer | 12 | 3 | clocks left in the phase |
+| stage | 3 | apply | SAR step, seventh step, final count, code applied after reset, or code applied by load |
+| timer | 12 | 7 | clocks left in the phase |
 | ones | 13 | 0 | ones counted in the window |
 | bit_index | 3 | 5 | bit under trial |
 | base | 6 | 0 | code c found so far |
 | held_count | 11 | 0 | count of the last trial |
 | held_upper | 1 | 0 | the held count belongs to c + 1 (last trial rejected) |
-| cal_seen | 1 | 0 | cal at the previous edge, for the rising-edge detector |
 
-The ones counter is 13 bits wide, so neither window can wrap it. A step
-compares the low 11 bits, which hold up to 1024, against 512 and stores them
-in held_count.
+Every register but the reset synchroniser and code_sample is cleared by the
+synchronised reset. The ones counter is 13 bits wide, so neither window can
+wrap it. A step compares the low 11 bits, which hold up to 1024, against 512
+and stores them in held_count.
 
 ### 13.3 Seventh step
 
@@ -692,29 +1041,34 @@ pedestal.
 
 ### 13.4 Reset and commands
 
-Hold is a flip-flop with asynchronous set, so it rises in the same time step
-as rst_n falls, before any clock edge. After the release hold falls at the
-fourth rising edge. The code stays at 32, and done and ok stay clear.
+While rst_n is low, hold is high without a clock, code is 32 and done and ok
+are clear. After the release hold falls at the tenth rising edge, 2 edges of
+the synchroniser and 8 of hold, and done stays clear.
 
 A rising edge of cal starts a search from the first trial, also while a
-search runs. load writes code_in at the next edge, aborts any search and
-clears done and ok. If load and a rising edge of cal arrive at the same
-edge, load is obeyed. A cal that is already high when rst_n rises counts as
-a rising edge and starts a search at the first edge.
+search runs. A rising edge of load writes code_in, aborts any search, clears
+done and ok, and raises done with ok clear once its hold and wait have
+ended. If load and a rising edge of cal are taken at the same edge, load is
+obeyed. A cal that is already high when rst_n rises counts as a rising edge
+and starts a search at the fifth edge after the release. Section 13.9 gives
+the edges.
 
 ### 13.5 Bench
 
 cal_bench (benches/cal_bench.py, with the cocotb tests in benches/cal_tb.py
 and the cases in tests/cases/cal_cases.toml) runs the RTL in Icarus 13
 through cocotb 2.1.0. The bench clocks the DUT from Python at 1953.125 ns
-and changes its inputs on the falling edge. After every rising edge it steps
-a model channel once with the code and hold that the DUT shows and drives
-the returned bit on bs. The channel of a case is created fresh at the edge
-that sees cal rise, so that edge and the model's own search
-(reference_calibration) start together. A case passes only if the DUT
-applies exactly the model's list of codes, at edges 0, 1092, 2184 and so on,
-holds each for exactly 4 clocks, and raises done on the clock at which the
-model's search ends with the same code and ok.
+and changes its inputs on the falling edge, or at a queued offset from the
+next rising edge in the cases of section 13.10. After every rising edge from
+the start of a search it steps a model channel once with the code and hold
+that the DUT shows and drives the returned bit on bs. Before that edge the
+channel is not stepped, so the start of the search and the model's own
+search (reference_calibration) coincide. A case passes only if the DUT
+starts at the edge that the synchronisers give, applies exactly the model's
+list of codes at edges 0, 1096, 2192 and so on from there, holds each for
+exactly 8 clocks, and raises done on the clock at which the model's search
+ends with the same code and ok. cal and load are held for 2 clocks, the
+shortest that the datasheet allows.
 
 The table lists the cases. The pedestals beyond the span lie outside the
 span of the model's nominal DAC curve (117 nA at tt, 84 nA at ss_cold,
@@ -727,28 +1081,33 @@ span of the model's nominal DAC curve (117 nA at tt, 84 nA at ss_cold,
 | ss_cold_minus_96 | every trial rejected, code 0 counted at the seventh step |
 | tie_at_step_7 | made-up stream of 516 ones at code 20 and 508 at code 21, falling 8 a code |
 | stuck_at_1, stuck_at_0 | end at code 63 and code 0 with ok clear |
-| band_high_inside, band_high_outside, band_low_inside, band_low_outside | made-up streams of one density at every code, final counts 2071, 2072, 2025 and 2024 |
-| load_mid_search, load_after_done | load at clock 2500 of a search and after a finished one |
+| band_high_inside, band_high_outside, band_low_inside, band_low_outside | made-up streams of one density at every code, final counts at each edge of the model's ok band and one count beyond it (2071, 2072, 2025 and 2024) |
+| load_mid_search, load_after_done | load at clock 2500 of a search and after a finished one, done rising after the load's hold and wait |
 | cal_again_mid_search | cal rises again at clock 5000 |
 | reset_mid_search | rst_n falls between edges at clock 3900, hold checked in the same time step, released after 10 clocks, and a new search |
+| release_with_cal_high (3 cases) | section 13.10 |
+| cal_before_edge, cal_at_edge, cal_after_edge | section 13.10 |
+| load_before_edge, load_at_edge, load_after_edge | section 13.10 |
 
-Each case also checks that the model's own search shows what the case claims
-to cover (a tie, no trial kept, an end of the span, an edge of the ok band),
-so a case that stops covering it fails.
+Each search case also checks that the model's own search shows what the
+case claims to cover (a tie, no trial kept, an end of the span, an edge of
+the ok band), so a case that stops covering it fails.
 
 `signoff sim signoff/isasigma.toml cal_bench --corner tt -j 1` gave
-failures = 0 and unknown_outputs = 0 (34 cases, 27 s). With the planted
+failures = 0 and unknown_outputs = 0 (43 cases, 56 s). With the planted
 fault (tests/faults/cal_tie_keeps_upper.patch, a strict less-than at the
 seventh step) applied to a copy of the tree, the same command gave
-failures = 7. Those were the tie stream, both 0 nA pedestals at tt and
-ss_cold, the stuck-at-0 stream, both low band-edge streams and
-load_after_done, whose search runs at 0 nA at tt.
+failures = 16. Those were the tie stream, both 0 nA pedestals at tt and
+ss_cold, the stuck-at-0 stream, both low band-edge streams, load_after_done,
+whose search runs at 0 nA at tt, and all nine cases of section 13.10, whose
+searches run on tie streams.
 
 ### 13.6 Mutations of the RTL
 
-Each edit below was made to a copy of the RTL, and the bench was run outside
+Each edit below was made to a copy of the first RTL (hold of 4 clocks, no
+synchronisers), and the bench of that time (34 cases) was run outside
 signoff (`python3 benches/cal_bench.py` in the copy). The table gives the
-cases that caught it.
+cases that caught it. Section 13.10 gives the edits of the synchronised RTL.
 
 | Edit | Cases failed |
 |---|---|
@@ -774,27 +1133,52 @@ precedence of load is not checked by the bench.
 
 cal_flow (benches/cal_flow.py, with rtl/flow/config.mk and
 rtl/flow/constraint.sdc) runs the stock ORFS flow on sky130hd at 1953.125 ns
-with the slow and fast Liberty of the channel's ss_cold and ff_hot corners
-(ss_n40C_1v60 and ff_100C_1v95), a hold margin of 0.1 ns and a 5 % derate
-(set_timing_derate -early 0.95 and -late 1.05), which the flow carries into
-6_final.sdc. Inputs and outputs have 20 % of the period as external delay.
-Every output lands in the run folder. The table gives the result of
-`signoff sim signoff/isasigma.toml cal_flow --corner tt -j 1` on two cores.
+with a hold margin of 0.1 ns and a 5 % derate (set_timing_derate -early 0.95
+and -late 1.05), which the flow carries into 6_final.sdc. bs and the outputs
+have 20 % of the period as external delay. rst_n, cal, load and code_in are
+false paths from their ports, because the host does not time them to clk
+(section 13.9). Every output lands in the run folder.
+
+The flow times the three Liberty corners in the table. slow and fast are
+Liberty corners at the supply and temperature of the channel's ss_cold and
+ff_hot, not those analog corners themselves. fast_cold is the kit's
+hold-worst corner, which no analog corner reaches. cal_flow checks that the
+final report loaded Liberty for exactly the corners that config.mk names,
+and fails otherwise.
+
+| Flow corner | Liberty |
+|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 |
+| fast | sky130_fd_sc_hd__ff_100C_1v95 |
+| fast_cold | sky130_fd_sc_hd__ff_n40C_1v95 |
+
+The table gives the result of `signoff sim signoff/isasigma.toml cal_flow
+--corner tt -j 1` on two cores.
 
 | Figure | Value |
 |---|---|
-| slack_ns, worst of setup and hold at both corners | 0.2966 ns (hold, fast corner) |
-| worst setup slack | 1549.6 ns (slow corner) |
+| slack_ns, worst of setup and hold at the three corners | 0.1415 ns (removal, reset_sync to timer, fast_cold) |
+| worst setup slack | 1550.21 ns (slow corner) |
 | violations, routing DRC and antenna nets | 0 |
-| standard cells, including 140 tap cells | 691 |
-| area of the standard cells | 5237.5 um2 |
-| core area | 10935.5 um2 (40 % utilisation) |
-| run time | 167 s (2 min 48 s under signoff) |
+| standard cells, including 147 tap cells | 724 |
+| area of the standard cells | 5610.4 um2 |
+| core area | 11961.5 um2 |
+| run time of the flow | 308 s |
 
-The worst slack in the final metrics was checked against an OpenROAD session
-that loaded 6_final.odb with the SPEF at each corner. Setup was 1549.60 ns
-slow and 1559.29 ns fast, hold 0.89 ns slow and 0.30 ns fast, so the metric
-is the worst over both corners. The netlist holds no tie cell, so the
+An OpenROAD session loaded 6_final.odb with 6_final.sdc and the SPEF at each
+corner and reported each corner in turn. The table gives the worst slack of
+each check, in ns.
+
+| Corner | Setup | Recovery | Hold | Removal |
+|---|---|---|---|---|
+| slow | 1550.21 | 1950.81 | 0.69 | 0.21 |
+| fast | 1559.50 | 1952.45 | 0.22 | 0.17 |
+| fast_cold | 1559.49 | 1952.45 | 0.21 | 0.15 |
+
+The worst check is the removal of the synchronised reset at the flops of the
+timer, 0.15 ns in that session and 0.1415 ns in the flow's own metric, which
+the row takes. The worst register-to-register hold is the synchroniser's
+second flop (0.21 ns at fast_cold). The netlist holds no tie cell, so the
 padding of conb_1 at each legalisation does not act on this design.
 
 ### 13.8 Failures met
@@ -811,6 +1195,109 @@ a final count of 1971 and ok clear, while a hand calculation leaves 1.9 nA
 at code 0 on the transistors (design review, finding 18). The case still
 covers its point, because every trial is rejected and code 0 is counted at
 the seventh step.
+
+### 13.9 Synchronised interface
+
+rst_n, cal, load and code_in come from the host's pins, which are not timed
+to clk (design review, findings on the reset release and on cal and load).
+The table gives how each enters the logic. Edge 1 is the first rising edge
+after the input changes.
+
+| Input | Path | Taken at |
+|---|---|---|
+| rst_n falling | clears reset_sync, whose output clears every other register | at once, without a clock |
+| rst_n rising | reset_sync, two flops | state runs from edge 3, hold falls at edge 10 |
+| cal rising | cal_sync, two flops and an edge detector | edge 3 |
+| load rising | load_sync, two flops and an edge detector | edge 3 |
+| code_in | code_sample, one flop | edge 2, used at edge 3 |
+
+hold rises in the same time step as rst_n falls, because the reset
+synchroniser is cleared by rst_n and clears hold in turn. A release of rst_n
+reaches every register at one edge, so the stage register can no longer be
+split between its old and new value.
+
+The synchroniser flops of cal and load are cleared by the synchronised
+reset. A cal held high through a reset therefore shows a rising edge after
+the release, and the search starts at edge 5. done falls at the edge that
+takes cal or load, so a host that polls done from 4 clock periods after
+raising cal never reads the previous result. After a load, done rises 72
+clocks after the code is applied, when its hold and wait have ended, and ok
+stays clear.
+
+code_in is a bus, so it is not synchronised bit by bit. code_sample takes it
+at every edge, and only the sample taken one edge before the synchronised
+load acts is used. That edge comes more than one clock after load rises, so
+code_in has settled and code_sample is not metastable when it is used. It
+comes at most 2 clock periods after the rise, or up to the first flop's
+setup window later when load rises inside that window. The datasheet
+therefore asks for code_in to be held until 10 ns after load falls.
+
+An input that changes inside the setup window of edge 1 may be taken one
+edge later, at edge 4 instead of 3.
+
+### 13.10 Cases near a clock edge
+
+Each case below changes its input 1 ns before a rising edge, in the same
+time step as the edge, or 1 ns after it, and that edge is counted as edge 1.
+Before or after the edge, exactly one edge is accepted for the command to be
+taken. With the edge, both the edge that the synchronisers give and the next
+are accepted, because both are correct for a change inside the setup
+window.
+
+| Cases | Sequence | Checks |
+|---|---|---|
+| release_with_cal_high_before_edge, _at_edge, _after_edge | cal high from the start of a search, rst_n low for one clock at clock 3000, released near an edge | outputs at once and under reset, hold high without a gap until 8 clocks after the restart, restart at edge 5 (before), 5 or 6 (with) or 6 (after), then the model's search of the tie stream |
+| cal_before_edge, cal_at_edge, cal_after_edge | a finished search at code 20 with done high, then cal near an edge for a search that ends at code 45 | done and code of the old result unchanged before cal is taken, done low from edge 3 (before), 3 or 4 (with) or 4 (after) until the model's search ends |
+| load_before_edge, load_at_edge, load_after_edge | a finished search at code 20, then load of code 45 for 2 clocks, code_in moved to 7 1 ns after load falls | load taken at edge 3, 3 or 4, or 4, code 45 from there, hold 8 clocks, done low until 72 clocks after the load and high after, ok clear |
+
+In Icarus, a change written in the same time step as the rising edge was
+taken by that edge in every case (release at edge 5, cal and load at
+edge 3).
+
+Each edit below was made to a copy of the synchronised RTL, and the bench
+was run outside signoff (`SIGNOFF_DIR=run python3 benches/cal_bench.py` in
+the copy). The table gives the cases that caught it.
+
+| Edit | Cases failed |
+|---|---|
+| the RTL before the synchronisers (hold of 4 clocks) | 43 |
+| hold of 7 clocks | 43 |
+| cal edge detected after one flop | 41 |
+| load edge detected after one flop | 5 (every load case) |
+| code_in taken at the edge that acts on load | 2 (load_before_edge, load_after_edge) |
+| cal leaves done set | 3 (the cal edge cases) |
+| load never raises done | 5 (every load case) |
+| reset synchroniser cleared only at a clock edge | 5, with unknown_outputs = 9 |
+| state released by the raw rst_n | 5 (both reset cases and the three release cases) |
+| cal synchroniser reset to 1 | 3 (the three release cases) |
+
+load_at_edge passes a copy that takes code_in at the acting edge. The load
+is taken at edge 3 there, which is also when load falls, and code_in moves
+1 ns later, so that edge still reads code 45. The cases before and after the
+edge catch the edit.
+
+### 13.11 Trim bench with the synchronised logic
+
+The trim bench runs the same RTL in Icarus against the model on the corner's
+transistor DAC curve, starting each search at the edge that takes cal.
+`signoff sim signoff/isasigma.toml trim --corner tt -j 1` chose codes 11,
+20, 31, 43 and 52 for -75, -40, 0, +40 and +75 nA, all with ok set, and
+codes 0 and 63 with ok clear at -131 and +131 nA. The residual on the
+transistors was at most 1.803 nA (residual_na) against the specification's
+6 nA. The same command ran the 30 mismatch samples of the project row
+residual_mismatch, which gave 1.105 to 2.371 nA, the worst at sample 18.
+
+### 13.12 Failures met with the synchronised interface
+
+No design failure was met while the synchronisers and the hold of 8 clocks
+were added. Every case of the bench, the planted fault and the flow gave the
+figures above on their first run at the final RTL. The table lists the
+bench gap that the mutation runs showed.
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| load_at_edge passed a copy of the RTL that takes code_in at the acting edge | mutation run in a copy, `SIGNOFF_DIR=run python3 benches/cal_bench.py` | Icarus takes a change written with the edge at that edge, so the late sample still fell before code_in moved | None in the design. load_before_edge and load_after_edge catch the edit, and the case stays |
+
 
 ## 14. Datasheet plots
 
@@ -1011,3 +1498,166 @@ at crossings that CI does not run.
 |---|---|---|
 | sndr 59.3 to 60.9 dB at the three corners | Flicker and channel noise of OTA1's folding sinks, at W/L of 6 to 18 and L = 1 um, sampled by integrator 1 | Sinks at a large overdrive and 4 um long, integrator 1 chopped at half the clock rate |
 | sndr bench stopped at two crossing corners | Sampled-gain windows inside the common-mode start-up of the fixture, which begins from an operating point without a CMFB state | Windows 20 clocks later |
+
+## 16. Integrator 1 at twice the capacitance, and the model's effects from transistor runs
+
+The SNDR of section 15 passed the 70 dB row by about 1 dB on one noise seed,
+with the chopper assumed and the held-sample kicks of section 12.7 left
+out. This section gives the runs that took each effect from the
+transistors, the larger integrator 1, and the SNDR over eight seeds.
+
+### 16.1 Kicks into the held TIA sample
+
+The held-sample record of section 12.7 was rerun in copies of the sampled-gain
+deck of the sndr bench at tt, held at -100 nA for 200 clocks, with the
+modulator's and the TIA's inner nodes saved (chopper controls, o1, o2, the
+comparator's latch nodes, VCM, the TIA's inputs and outputs). Clocks 40 to
+200 were read. The runs differ only in the simulator's settings.
+
+| Run | Real time | Held-sample spread | Move with the previous decision | Rms left | Late decisions |
+|---|---|---|---|---|---|
+| default tolerances, no step limit | 3 min 19 s | 274 uV | 22 uV | 273 uV | 4 in 200 clocks |
+| default tolerances, 10 ns step limit | 6 min 26 s | 34 uV | 35 uV | 3.6 uV | none |
+| reltol 1e-5, 2 ns step limit | 31 min 6 s | 35 uV | 35 uV | 3.5 uV | none |
+
+In the first run the kicks were there: at 245.14 us the held sample was
+3.2 mV off and fell back over five clocks. The saved nodes showed the path.
+About 976 ns after it had decided, late in ph2, the comparator's StrongARM
+latch (la, lb) flipped from one rail to the other within a single 21 ns
+time step, while its clock stayed high and its inputs were steady. BS
+followed, the feedback capacitor Cd1 was switched to the other rail at the
+end of ph2, and integrator 1 could not settle before ph2 ended. Cs1 kept
+about 90 mV, which it dumped into the TIA output at the next ph1. A fully
+regenerative latch with its clock high has no physical way to flip, and both
+tighter runs show no late decision and no kick in the same 200 clocks, so
+the kicks are numerical. The decks that take held samples now limit the
+time step to 10 ns. The whole-channel benches (chain, codestep, agree) keep
+the default step control. Their rows judge counts over 256 clocks or more,
+in which one such flip moves the density by at most one count in 256.
+
+What remains is deterministic. The held sample moves with the two decisions
+fed back before it (61 and 7 uV at tt, 285 and 32 uV at ss_cold), because the
+TIA has not fully recovered from the Cs1 charge of the clock before. A move
+with the previous decisions acts as a small change of the feedback level
+(0.04 % of FS at tt), so the model carries it as such: the sndr bench fits
+the held samples of its two windows against the two earlier decisions
+(python/isasigma/model.py, held_steps), the channel adds the fitted steps to
+v, and the rms left (2 to 5 uV at the three corners) is carried as white
+noise at v (held_pa, 0.5 to 1.0 pA). A first version fitted one decision
+only, and carried 30 uV at ss_cold as noise (6.1 pA), which was the second
+decision's share.
+
+### 16.2 Chopper read from the transistor run
+
+The sndr bench's sampled-gain run saves the chopper controls chs and chx and
+ph2. In each ph2 of its two windows (44 clocks), the state is +1 where only
+the straight switches are on for the whole phase, -1 where only the crossed
+ones are, and 0 otherwise. The model takes the shortest period that repeats
+over the record and moves OTA1's sampled density by it (chopped), so a
+toggle that does not toggle leaves the noise unchopped. A state of 0, a
+record that does not repeat, or a break-before-make gap of zero or less
+gives no chopping.
+
+The first run read the gap at mid-rail as -0.05 ns: the break-before-make
+pair took its feedback from the other NOR's output, and the drivers' edges
+crossed at mid-rail. Each NOR of the pair now takes the other side's driven
+control (chx, chs), so a set of switches turns on only after the other
+set's gate has fallen. The gap is now 0.25, 0.38 and 0.20 ns at tt, ss_cold
+and ff_hot, and every one of the 44 transfer phases holds one clean state,
+with a period of two clocks.
+
+The planted fault tests/faults/chopper_slave_on_master_phase.patch clocks the
+toggle's slave latch on the master's phase. In a copy of the tree with it
+applied, `signoff sim signoff/isasigma.toml sndr --corner ff_hot` read no
+clean transfer phase in 44, took OTA1's noise unchopped (19.65 pA against
+7.63 pA) and gave 68.10 dB.
+
+### 16.3 Fixtures as drawn
+
+The TIA noise run of the sndr bench loads the TIA outputs with the drawn Cs1
+(the MIM units of spice/dsm.spice, at the corner's capacitance) in place of
+an ideal 14 pF. The noise bench carries the same units, and a test holds the
+two equal. The OTA1 noise run holds the OTA pair behind its chopper's
+switches, set in one state, so their channel noise is counted. tia_loop
+keeps ideal capacitors for Cs1, because its runs take them out with alter;
+they are 28.8 pF a side, the drawn value at typical.
+
+### 16.4 Integrator 1 scaled
+
+Cs1, Cd1 and Ci1 are each two units of the former capacitors (28.8, 2.56 and
+57.6 pF a side), so FS and both loop gains stay. OTA1 is two instances of
+the OTA in parallel (subcircuit ota_chopped in spice/dsm.spice, with the
+chopper), fed 24 uA by the bias block (its mirror is 9.6 units), so each
+OTA runs as before and the pair has twice the gm for twice the load. Every
+switch of integrator 1 (sampling, transfer, feedback, chopper, reset) is
+twice as wide, which keeps each time constant. The decoupling capacitor of
+VCM in the modulator is 10 pF instead of 5 pF, for the twice larger
+sampling charge. Integrator 2 is unchanged.
+
+The table gives the block figures after the change.
+
+| Figure | tt | ss_cold | ff_hot | Command |
+|---|---|---|---|---|
+| integrator_pm (deg) | 98.8 | 103.7 | 93.7 | `signoff sim signoff/isasigma.toml integ_loop --corner C` |
+| integrator_cm_pm (deg) | 87.1 | 77.4 | 86.9 | same |
+| tia_pm (deg) | 78.6 | 81.3 | 74.9 | `signoff sim signoff/isasigma.toml tia_loop --corner tt,ss_cold,ff_hot` |
+| tia_cm_pm (deg) | 68.3 | 74.6 | 64.1 | same |
+| sampled gain g_s | 0.9914 | 0.9866 | 0.9926 | sndr |
+
+### 16.5 SNDR over eight seeds
+
+The sndr bench runs the model at eight fixed noise seeds (1 to 8) and
+prints each, their mean and the worst, which is sndr_db. The losses and
+noise sources are each taken out at the worst seed. The table gives
+`signoff sim signoff/isasigma.toml sndr --corner C -j 1`, run with the
+10 ns step limit and a one-decision held fit, and below it the model rerun
+from the same run's tables with the two-decision fit
+(`python3 benches/sndr.py --tables RUN`).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| TIA in band (pA) | 10.99 | 10.60 | 11.56 |
+| aliased TIA (pA) | 2.81 | 2.47 | 3.45 |
+| kT/C of Cs1 and Cd1 (pA) | 6.08 | 5.31 | 7.21 |
+| OTA1, chopped (pA) | 6.68 | 6.30 | 7.63 |
+| quantisation at the worst seed (pA) | 6.43 | 5.84 | 8.34 |
+| sndr_db, worst of eight, one-decision fit | 72.44 | 72.00 | 71.19 |
+| sndr_mean_db, one-decision fit | 72.92 | 72.99 | 72.08 |
+| held noise, two-decision fit (pA) | 0.58 | 0.98 | 0.53 |
+| sndr_db, worst of eight, two-decision fit | 72.19 | 72.89 | 71.37 |
+| block simulations (block_seconds) | 210 s | 206 s | 211 s |
+
+The crossings were run with `make model-crossings CROSSINGS_JOBS=3`
+(12 min 23 s, one-decision fit, build/model/sndr_crossings.csv), and the
+model was rerun from each run's tables with the two-decision fit.
+
+| Crossing corner | worst of eight, one-decision fit | worst of eight, two-decision fit | mean, two-decision fit |
+|---|---|---|---|
+| ss_cold_typical_rc | 71.62 | 71.77 | 72.50 |
+| ff_hot_low_supply | 71.25 | 71.31 | 72.08 |
+| ss_cold_low_rc | 69.94 | 70.36 | 71.02 |
+| ff_hot_high_rc | 73.33 | 73.51 | 74.23 |
+| ff_cold | 70.91 | 71.00 | 71.42 |
+| ss_hot | 73.02 | 73.44 | 73.98 |
+
+The target of at least 71.0 dB on the worst of eight seeds is met at the
+three corners of the specification, where the project goal on spec.sndr
+now holds it, and at five of the six crossings. It is missed at
+ss_cold_low_rc (70.36 dB), where the low resistor corner sets Rf to 163 kOhm,
+so every noise after the TIA counts 34 % more at the input than at ss_cold.
+There the TIA gives 12.6 pA and the sources after it 14.5 pA together.
+Two attempts are
+recorded: integrator 1 at twice its capacitance (69.94 dB) and the held
+error carried as the deterministic move it is (70.36 dB). A third integrator
+scale would pass the 1.1 mW power row, as the plan found, and the TIA's own
+noise is fixed by Rf. The miss stands in signoff/pending.
+
+### 16.6 Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The held TIA sample was kicked by up to 3.2 mV once in about 50 clocks | The comparator's latch flipped within one 21 ns time step late in ph2, a numerical event | 10 ns step limit in the sampled-gain run |
+| The chopper's controls crossed at mid-rail with no gap | The break-before-make pair took its feedback from the NOR outputs, ahead of the drivers | Feedback from the driven controls |
+| The sndr bench could not build the OTA fixtures | The OTA decks did not include spice/dsm.spice, where the chopped pair is defined | Include it |
+| A planted Cs1 fault would have crashed the bench instead of failing its row | A consistency check of the TIA fixture's Cs1 against the modulator's | The noise deck of the sndr bench takes Cs1 from the modulator's netlist, and a unit test holds the noise bench to it |
+| Held noise of 6.1 pA at ss_cold | The held samples were fitted against one earlier decision, so the second decision's move was counted as noise | Fit against two earlier decisions |
