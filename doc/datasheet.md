@@ -35,9 +35,10 @@ the chamber clean.
    BS --> isasigma_cal (SAR search, 1024 clocks a step) --> code, done, ok, hold = RST
 ```
 
-The first integrator's OTA is chopped at half the clock rate, between the
-integrating capacitors, so its flicker noise lies at 256 kHz, out of the
-band. The analog channel is one SPICE subcircuit a block (spice/). The TIA
+The first integrator has twice the capacitors of the second in proportion
+(Cs1 28.8 pF, Cd1 2.56 pF and Ci1 57.6 pF a side) and a pair of OTAs in
+parallel, chopped at half the clock rate between the integrating
+capacitors, so their flicker noise lies at 256 kHz, out of the band. The analog channel is one SPICE subcircuit a block (spice/). The TIA
 core tia_amp is drawn (layout/tia_amp.py) and is simulated extracted in
 every bench. The calibration sequencer is rtl/isasigma_cal.sv.
 
@@ -388,8 +389,9 @@ made by `make layout-png`.
 ![Layout of the TIA core tia_amp](tia_amp_layout.png)
 
 The calibration logic goes through the stock ORFS flow on sky130hd, timed
-with the slow and fast Liberty of the channel's ss_cold and ff_hot corners
-(ss_n40C_1v60 and ff_100C_1v95) and a 5 % derate. The table gives the result
+with a 5 % derate at three Liberty corners: ss_n40C_1v60 and ff_100C_1v95,
+which are the kit's nearest to the channel's ss_cold and ff_hot but not the
+same, and ff_n40C_1v95, where hold is worst. The table gives the result
 of `signoff sim signoff/isasigma.toml cal_flow --corner tt -j 1`.
 
 | Figure | Value |

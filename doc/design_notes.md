@@ -1661,3 +1661,19 @@ noise is fixed by Rf. The miss stands in signoff/pending.
 | The sndr bench could not build the OTA fixtures | The OTA decks did not include spice/dsm.spice, where the chopped pair is defined | Include it |
 | A planted Cs1 fault would have crashed the bench instead of failing its row | A consistency check of the TIA fixture's Cs1 against the modulator's | The noise deck of the sndr bench takes Cs1 from the modulator's netlist, and a unit test holds the noise bench to it |
 | Held noise of 6.1 pA at ss_cold | The held samples were fitted against one earlier decision, so the second decision's move was counted as noise | Fit against two earlier decisions |
+| The planted Cs1 fault was not counted as caught in the clean-clone CI run of commit 18200d8 | With the fault at ff_hot, the comparator's latch flipped numerically 981 ns after its decision even with the 10 ns step limit, the TIA output was kicked by 4 mV inside the low sampled-gain window, and the bench refused the window instead of giving a figure | Not mended. The fault stands as a listed miss in signoff/pending. At tt and ss_cold the same fault gave 58.71 and 60.59 dB |
+
+### 16.7 Run times
+
+In the clean-clone CI run of commit 18200d8 (`.ci/run`, 8 cores, 52 min in
+all) the whole-channel benches took 30.3 to 31.6 min a corner (chain), 33.3
+min (agree) and 12.8 to 14.0 min (codestep), against 12.1 to 12.7 min for
+the chain before. Runs of the sampled-gain deck of section 16.1 for 200
+clocks, side by side on the same machine, put the cost of the change
+apart: 210 s for the modulator before, 257 s with the OTA pair and the
+doubled switches, and 282 s with the new break-before-make pair as well,
+with 29,323, 30,806 and 31,323 time points. The redrawn core adds 22
+devices. A single OTA of twice the widths in place of the pair took 18 %
+less time than the pair in an earlier side-by-side run, and is the first
+step to take back. Every figure of that CI run met its row, and its only
+failure was the Cs1 fault above.
