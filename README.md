@@ -51,54 +51,70 @@ after every code change, so the modulator restarts from zero state.
 
 ## 3. Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit
-97089b8, whose circuits, benches and logic this tree holds unchanged (`make
-check`, which runs `signoff run signoff/isasigma.toml` and then `signoff run
-signoff/tia_amp.toml`). The TIA core tia_amp is simulated
-extracted from its layout in every transistor bench of both configurations,
-with the schematic feedback network, modulator and bias block around it.
-signoff labels the channel's rows "met on the schematic", because every
-bench there also holds schematic blocks. SNDR comes from the model, whose
-parameters come from block simulations at the same corner. Both
-configurations ended SIGNOFF PASS, and all three planted faults of the
-channel and the layout fault of the core were caught.
+The figures below come from one run of `.ci/run` on a clean clone of commit
+18200d8 (`make check`, which runs `signoff run signoff/isasigma.toml` and
+then `signoff run signoff/tia_amp.toml`). The tree differs from it only in
+documents, the pending list and the time-outs of the whole-channel benches.
+The TIA core tia_amp is simulated extracted from its layout in every
+transistor bench of both configurations, with the schematic feedback
+network, modulator and bias block around it. signoff labels the channel's
+rows "met on the schematic", because every bench there also holds schematic
+blocks. SNDR comes from the model, whose parameters come from block
+simulations at the same corner, and is the worst of eight fixed noise seeds.
+In that run every row of the channel was met, the project goal of at least
+71.0 dB SNDR at every corner held, and four of the five planted faults of
+the channel were caught. The fifth, Cs1 at a tenth of its area, failed the
+sndr row at tt and ss_cold but stopped the bench at ff_hot on a numerical
+event, so it is not counted as caught and stands as a listed miss in
+signoff/pending (design notes, section 16.6). signoff stopped there, so the
+core's configuration did not run in it. The clean-clone run of commit
+910e526, which lists that fault and raises the time-outs of the
+whole-channel benches, ended SIGNOFF OPEN for the channel, with the same
+rows met and only the listed miss open, and SIGNOFF PASS for the core, in
+46 min 32 s.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| sndr, -6 dBFS, 2 kHz band (model) | sndr | at least 70 dB | 71.99 dB | 73.10 dB | 71.09 dB |
+| sndr, -6 dBFS, 2 kHz band, worst of eight seeds (model) | sndr | at least 70 dB | 72.13 dB | 72.98 dB | 71.05 dB |
 | sndr_stretch (gates nothing) | sndr | at least 74 dB | missed | missed | missed |
+| goal on spec.sndr (project) | sndr | at least 71 dB | 71.05 dB, the worst corner | | |
 | noise, 10 Hz to 2 kHz at 85 C, worst of codes 0, 31, 63 | noise | at most 14 pA | 10.71 pA | 10.04 pA | 11.65 pA |
 | pedestal_range | dacspan | at least 75 nA | 118.3 nA | 94.3 nA | 145.7 nA |
-| pedestal_range_mismatch, worst of 30 samples | dacspan | at least 75 nA | 116.1 nA | 92.2 nA | 143.4 nA |
-| residual, worst of five pedestals | trim | at most 6 nA | 1.80 nA | 1.47 nA | 1.69 nA |
-| residual_mismatch, worst of 30 samples (project row) | trim | at most 6 nA | 2.37 nA | | |
-| tia_pm, worst of codes and Cs1 load | tia_loop | at least 55 deg | 79.7 deg | 82.1 deg | 76.4 deg |
-| tia_cm_pm | tia_loop | at least 45 deg | 68.3 deg | 74.6 deg | 64.1 deg |
-| power | chain | at most 1.1 mW at tt | 0.703 mW | | |
-| function_tt, density error at code 32 | chain | at most 0.02 at tt | 0.0039 | | |
-| function, density error at code 32 | chain | at most 0.05 | 0.0039 | 0.0135 | 0.0121 |
+| pedestal_range_mismatch, worst of 30 samples | dacspan | at least 75 nA | 116.0 nA | 92.3 nA | 142.8 nA |
+| residual, worst of five pedestals | trim | at most 6 nA | 1.80 nA | 1.47 nA | 1.70 nA |
+| residual_mismatch, worst of 30 samples (project row) | trim | at most 6 nA | 2.11 nA | | |
+| tia_pm, worst of codes and Cs1 load | tia_loop | at least 55 deg | 78.5 deg | 81.3 deg | 74.9 deg |
+| tia_cm_pm | tia_loop | at least 45 deg | 68.0 deg | 74.2 deg | 63.9 deg |
+| power | chain | at most 1.1 mW at tt | 0.937 mW | | |
+| function_tt, density error at code 32 | chain | at most 0.02 at tt | 0.0078 | | |
+| function, density error at code 32 | chain | at most 0.05 | 0.0078 | 0.0095 | 0.0121 |
 | agreement, model against transistors | agree | at most 0.02 at tt | 0.0039 | | |
-| integrator_pm, worse OTA | integ_loop | at least 45 deg | 99.1 deg | 103.7 deg | 93.7 deg |
-| integrator_cm_pm, worse OTA | integ_loop | at least 45 deg | 88.6 deg | 84.8 deg | 88.5 deg |
-| startup, four supply cases | startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
-| codestep_recovery, worst of three steps (project row) | codestep | at most 32 clocks | 25 | 6 | 6 |
+| integrator_pm, worse OTA | integ_loop | at least 45 deg | 98.8 deg | 103.7 deg | 93.7 deg |
+| integrator_cm_pm, worse OTA | integ_loop | at least 45 deg | 87.1 deg | 77.4 deg | 86.9 deg |
+| startup, worst of seven supply cases against a forced-start copy | startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 |
+| codestep_recovery, worst of seven steps (project row) | codestep | at most 32 clocks | 0 | 0 | 0 |
 | cal_bench, failures of the logic's bench | cal_bench | 0 | 0 | | |
 | cal_reset, outputs unknown after reset | cal_bench | 0 | 0 | | |
-| cal_slack, worst setup and hold at slow and fast | cal_flow | at least 0 ns | 0.297 ns | | |
+| cal_slack, worst setup and hold at three Liberty corners | cal_flow | at least 0 ns | 0.142 ns | | |
 | cal_violations, routing DRC and antenna | cal_flow | 0 | 0 | | |
 
 The 74 dB stretch goal is missed at every corner, as the plan expected at
 ff_hot, because the feedback resistors and the sampling noise alone exceed
 its budget there. The model's noise figures are estimates from .noise,
-because ngspice has no periodic noise analysis. The 25 clocks of
-codestep_recovery at tt measure the steady window of the bench against a
-slow limit cycle of the modulator near zero input, not an overload (design
-notes, section 15). The calibration logic (rtl/isasigma_cal.sv) runs in
-Icarus against the model in every bench that picks a code, trim included,
-and the trim bench reads the residual on the transistors at the code that
-the logic chose. The datasheet gives every figure with its source, and the
-design notes (doc/design_notes.md) give the runs behind each block, the
-corner crossings and the records too long for CI.
+because ngspice has no periodic noise analysis. The model takes the
+chopper of the first integrator and the error of the held TIA sample from
+transistor runs at the corner. A codestep_recovery of 0 means that the
+running count of ones tracked the density predicted by the settled TIA
+output from the first decision after RST fell. Outside CI, the worst of
+eight seeds at the six corner crossings is 71.00 to 73.51 dB except at
+ss_cold_low_rc, where it is 70.36 dB, short of the project's 71.0 dB
+(design notes, section 16.5, and signoff/pending). The calibration logic
+(rtl/isasigma_cal.sv) runs in Icarus against the model in every bench that
+picks a code, trim included, and the trim bench reads the residual on the
+transistors at the code that the logic chose. The datasheet gives every
+figure with its source, and the design notes (doc/design_notes.md) give the
+runs behind each block, the corner crossings and the records too long for
+CI.
 
 ## 4. Use
 
@@ -126,11 +142,13 @@ matplotlib).
 | `make model-crossings` | the sndr bench at the corner crossings |
 
 `make sim CORNER=ss_cold` runs another corner. CI runs `.ci/run`, which
-installs what it uses and runs `make check`. On an 8-core machine the run of section 3 took 19 min 47 s. In it the
-whole-channel benches took 12.1 to 12.7 minutes a corner (chain), 5.0 to 5.1
-minutes (codestep) and 13.7 minutes (agree, which runs the chain at tt once
-more), each on one core. The records of `make model-records` and `make
-model-crossings` are given in the design notes, section 15.
+installs what it uses and runs `make check`. On an 8-core machine the run of
+section 3 took 52 min, longer than the 30 minutes that CI aims at. In it the
+whole-channel benches took 30.3 to 31.6 minutes a corner (chain), 12.8 to
+14.0 minutes (codestep) and 33.3 minutes (agree, which runs the chain at tt
+once more), each on one core (signoff/pending). The records of `make
+model-records` and `make model-crossings` are given in the design notes,
+sections 15 and 16.
 
 ## 5. Layout of the repository
 

@@ -104,32 +104,33 @@ corner at which the row is not judged.
 
 | Parameter | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 2 kHz band (dB) | sndr | ≥ 70 | 71.99 | 73.10 | 71.09 | model |
-| SNDR at -6 dBFS, stretch goal that gates nothing (dB) | sndr_stretch | ≥ 74 | 71.99 | 73.10 | 71.09 | model |
+| SNDR at -6 dBFS, 2 kHz band, worst of eight noise seeds (dB) | sndr | ≥ 70 | 72.13 | 72.98 | 71.05 | model |
+| SNDR at -6 dBFS, stretch goal that gates nothing (dB) | sndr_stretch | ≥ 74 | 72.13 | 72.98 | 71.05 | model |
+| SNDR margin, project goal on the worst corner (dB) | goal on spec.sndr | ≥ 71 | | | 71.05 | model |
 | Input noise, 10 Hz to 2 kHz at 85 C, worst of codes 0, 31 and 63 (pA rms) | noise | ≤ 14 | 10.71 | 10.04 | 11.65 | extracted core |
 | Pedestal cancelled by the full code span, untrimmed (nA) | pedestal_range | ≥ 75 | 118.3 | 94.3 | 145.7 | extracted core |
-| Pedestal range, worst of 30 mismatch samples (nA) | pedestal_range_mismatch | ≥ 75 | 116.1 | 92.2 | 143.4 | extracted core |
-| Residual offset at the searched code, worst of five pedestals (nA) | residual | ≤ 6 | 1.80 | 1.47 | 1.69 | extracted core |
-| TIA loop phase margin, worst of codes 0, 31 and 63 with and without Cs1 (deg) | tia_pm | ≥ 55 | 79.7 | 82.1 | 76.4 | extracted core |
-| Power, whole channel running (mW) | power | ≤ 1.1 at tt | 0.703 | (0.628) | (0.808) | extracted core |
-| Density error against the design transfer, typical | function_tt | ≤ 0.02 | 0.0039 | | | extracted core |
-| Density error against the design transfer | function | ≤ 0.05 | 0.0039 | 0.0135 | 0.0121 | extracted core |
+| Pedestal range, worst of 30 mismatch samples (nA) | pedestal_range_mismatch | ≥ 75 | 116.0 | 92.3 | 142.8 | extracted core |
+| Residual offset at the searched code, worst of five pedestals (nA) | residual | ≤ 6 | 1.80 | 1.47 | 1.70 | extracted core |
+| TIA loop phase margin, worst of codes 0, 31 and 63 with and without Cs1 (deg) | tia_pm | ≥ 55 | 78.5 | 81.3 | 74.9 | extracted core |
+| Power, whole channel running (mW) | power | ≤ 1.1 at tt | 0.937 | (0.829) | (1.082) | extracted core |
+| Density error against the design transfer, typical | function_tt | ≤ 0.02 | 0.0078 | | | extracted core |
+| Density error against the design transfer | function | ≤ 0.05 | 0.0078 | 0.0095 | 0.0121 | extracted core |
 | Model against transistors, density over 256 clocks at three DC inputs | agreement | ≤ 0.02 | 0.0039 | | | model and extracted core |
-| TIA common-mode loop phase margin (deg) | tia_cm_pm | ≥ 45 | 68.3 | 74.6 | 64.1 | extracted core |
-| Integrator OTA phase margin in the transfer phase, worse of two (deg) | integrator_pm | ≥ 45 | 99.1 | 103.7 | 93.7 | schematic |
-| Integrator common-mode loop phase margin, worse of two (deg) | integrator_cm_pm | ≥ 45 | 88.6 | 84.8 | 88.5 | schematic |
-| Bias current 50 us after the supply ramp over its started value, four supply cases | startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
+| TIA common-mode loop phase margin (deg) | tia_cm_pm | ≥ 45 | 68.0 | 74.2 | 63.9 | extracted core |
+| Integrator OTA phase margin in the transfer phase, worse of two (deg) | integrator_pm | ≥ 45 | 98.8 | 103.7 | 93.7 | schematic |
+| Integrator common-mode loop phase margin, worse of two (deg) | integrator_cm_pm | ≥ 45 | 87.1 | 77.4 | 86.9 | schematic |
+| Bias current after each supply case over a forced-start copy's or its own before a dip, worst of seven cases | startup | 0.95 to 1.05 | 1.00 | 1.00 | 1.00 | schematic |
 | Calibration logic, bench failures | cal_bench | 0 | 0 | | | RTL against the model |
 | Calibration logic, outputs unknown after reset | cal_reset | 0 | 0 | | | RTL |
-| Calibration logic, worst setup and hold slack at slow and fast corners (ns) | cal_slack | ≥ 0 | 0.2966 | | | routed sky130hd netlist |
+| Calibration logic, worst setup and hold slack at three Liberty corners (ns) | cal_slack | ≥ 0 | 0.1415 | | | routed sky130hd netlist |
 | Calibration logic, routing and DRC violations | cal_violations | 0 | 0 | | | routed sky130hd netlist |
-| Recovery after a code change with the reset pulse, worst of three steps (clocks) | codestep_recovery (project row) | ≤ 32 | 25 | 6 | 6 | extracted core |
-| Residual offset, worst of 30 mismatch samples (nA) | residual_mismatch (project row) | ≤ 6 | 2.37 | | | extracted core |
+| Recovery after a code change with the reset pulse, worst of seven steps (clocks) | codestep_recovery (project row) | ≤ 32 | 0 | 0 | 0 | extracted core |
+| Residual offset, worst of 30 mismatch samples (nA) | residual_mismatch (project row) | ≤ 6 | 2.11 | | | extracted core |
 
 The figures come from the clean-clone CI run that the README names
 (`.ci/run`, which runs `make check`). The four rows of the calibration logic
 are judged once, because its bench runs the model at every corner as its
-own cases and the flow times its own slow and fast Liberty corners.
+own cases and the flow times its own Liberty corners.
 
 Power at ss_cold and ff_hot, in parentheses, is printed and held to no
 limit. The density error is the largest difference between the ones density
@@ -139,7 +140,10 @@ ff_hot the error includes the resistor corner as a gain error. The corner
 crossings beyond the three corners are given in the Isasigma design notes,
 section 10.
 
-The plots in sections 5, 8 and 9 are made by `make datasheet`
+The plots in sections 5, 8 and 9 were made before integrator 1 was doubled
+and the core redrawn, from the runs of commit 97089b8, and have not been
+redrawn since. They show the same curves within the changes of the table
+above (tia_pm by at most 1.5 degrees). They are made by `make datasheet`
 (doc/datasheet_plots.py), which runs each bench it plots with `signoff sim
 signoff/isasigma.toml BENCH --corner CORNER --samples 0 --out
 build/datasheet/BENCH_CORNER -j 1` and reads the model's records written by
@@ -321,18 +325,22 @@ must keep that device there.
 The table gives the noise sources of the channel at each corner, referred to
 the input in the 2 kHz band at 85 C. These figures are estimates from .noise
 and kT/C, because ngspice has no periodic noise analysis and its devices are
-silent in transient. They come from `signoff sim signoff/isasigma.toml sndr
---corner CORNER --out build/model/sndr_CORNER -j 1` (run by `make
-model-records`). The total is the in-band noise of the model run with every
-source in place, and SNDR is taken at -6 dBFS. OTA1 is chopped at half the
-clock rate, so its flicker noise lies at 256 kHz and its column is its
-sampled channel noise, folded into the band.
+silent in transient. They come from the sndr bench of the CI run that the
+README names. The total is the in-band noise of the model run with every
+source in place at the worst of eight noise seeds, where SNDR is taken at
+-6 dBFS, and quantisation is the same run without noise. OTA1 is chopped at
+half the clock rate, as the sndr bench's transistor run of the modulator
+shows it, so its flicker noise lies at 256 kHz and its column is its sampled
+channel noise, folded into the band. The held-sample column is what remains
+of the held TIA sample's spread once its move with the two earlier
+decisions is taken out, which the model carries as a change of the feedback
+level.
 
-| Corner | TIA (pA) | Aliased TIA (pA) | kT/C of Cs1 and Cd1 (pA) | OTA1 (pA) | Quantisation (pA) | Total (pA) | SNDR (dB) |
-|---|---|---|---|---|---|---|---|
-| tt | 10.99 | 3.09 | 8.56 | 8.68 | 6.17 | 17.81 | 71.99 |
-| ss_cold | 10.60 | 2.75 | 7.45 | 7.73 | 5.56 | 15.67 | 73.10 |
-| ff_hot | 11.56 | 3.76 | 10.15 | 10.15 | 8.26 | 19.74 | 71.09 |
+| Corner | TIA (pA) | Aliased TIA (pA) | kT/C of Cs1 and Cd1 (pA) | OTA1 (pA) | Held sample (pA) | Quantisation (pA) | Total (pA) | SNDR (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10.99 | 2.81 | 6.08 | 6.68 | 0.98 | 6.78 | 17.53 | 72.13 |
+| ss_cold | 10.60 | 2.47 | 5.31 | 6.30 | 0.99 | 5.39 | 15.92 | 72.98 |
+| ff_hot | 11.56 | 3.45 | 7.21 | 7.63 | 0.93 | 8.47 | 19.83 | 71.05 |
 
 The TIA column is referred to the input through the sampled gain and the
 corner's 2 Rf at the null code. In the same runs .noise alone gave 10.63,
@@ -396,9 +404,8 @@ of `signoff sim signoff/isasigma.toml cal_flow --corner tt -j 1`.
 
 | Figure | Value |
 |---|---|
-| Standard cells, including 140 tap cells | 691 |
-| Area of the standard cells | 5237.5 um2 |
-| Core area | 10935.5 um2 (40 % utilisation) |
-| Worst slack of setup and hold at both corners | 0.2966 ns (hold, fast corner) |
-| Worst setup slack | 1549.6 ns (slow corner) |
+| Standard cells | 724 |
+| Area of the standard cells | 5610.4 um2 |
+| Worst slack of setup, hold and removal at the three corners | 0.1415 ns (removal, fast_cold corner) |
+| Worst setup slack | 1550.2 ns (slow corner) |
 | Routing DRC and antenna violations | 0 |

@@ -1592,7 +1592,10 @@ OTA runs as before and the pair has twice the gm for twice the load. Every
 switch of integrator 1 (sampling, transfer, feedback, chopper, reset) is
 twice as wide, which keeps each time constant. The decoupling capacitor of
 VCM in the modulator is 10 pF instead of 5 pF, for the twice larger
-sampling charge. Integrator 2 is unchanged.
+sampling charge. Integrator 2 is unchanged. The channel's power at tt rose
+from 0.703 to 0.937 mW (chain bench in the clean-clone CI run of commit
+18200d8), against 1.1 mW, and its density error at code 32 from 0.0039 to
+0.0078.
 
 The table gives the block figures after the change.
 
