@@ -22,7 +22,7 @@ CHARGE     = 1.602176634e-19
 CLOCK_HZ   = 512e3
 CODES      = 64
 
-CS1, CD1, CI1 = 14.4e-12, 1.28e-12, 28.8e-12
+CS1, CD1, CI1 = 28.8e-12, 2.56e-12, 57.6e-12
 CS2, CD2, CI2 = 2.0e-12, 0.178e-12, 4.0e-12
 
 # Offset DAC in weak inversion: W0 = 52 Wu, effective slope factor 2.3
