@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER     ?= tt
 
-.PHONY: all sim cal test layout layout-png datasheet signoff check crossings clean model-records model-crossings
+.PHONY: all sim cal test layout layout-png datasheet signoff check crossings clean model-records model-crossings sine-records
 
 all: check
 
@@ -127,6 +127,25 @@ model-crossings: layout
 		echo "$$corner,$$sndr,$$quiet" >> build/model/sndr_crossings.csv; \
 	done; \
 	cat build/model/sndr_crossings.csv; exit $$status
+
+# ----------------------------------------------------------------------------
+# Whole-channel sine records, outside CI
+# ----------------------------------------------------------------------------
+# Each corner takes hours on one core. Both are run, and the target fails
+# at the end when either misses its row or gives no figure.
+SINE_CORNERS := tt ff_hot
+
+sine-records: layout
+	@mkdir -p build/records
+	@status=0; \
+	for corner in $(SINE_CORNERS); do echo "$$corner"; done \
+	| xargs -P 2 -I CORNER sh -c 'signoff sim benches/records.toml sine --corner CORNER \
+		--out build/records/sine_CORNER -j 1 > build/records/sine_CORNER.log 2>&1' || status=1; \
+	for corner in $(SINE_CORNERS); do \
+		grep -h -e '^row ' build/records/sine_$$corner.log || echo "$$corner gave no row, see build/records/sine_$$corner.log"; \
+		cat build/records/sine_$$corner/spec/sine/$$corner/post.log 2>/dev/null; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -55,6 +55,12 @@ STEP_CLOCK    = 42
 HIGH_WINDOW   = (62, 74)
 LOW_NA, HIGH_NA = -100.0, 100.0
 
+# Feedback run, in clocks from the first rising edge. A sine of 64 clocks
+# lets the decisions run through every pattern against the chopper state.
+FEEDBACK_WINDOW = (16, 64)
+FEEDBACK_NA     = 100.0
+FEEDBACK_CYCLE  = 64
+
 # ----------------------------------------------------------------------------
 # Decks and ngspice
 # ----------------------------------------------------------------------------
@@ -200,6 +206,39 @@ def sampling_fixture(code):
     return lines, stop, windows
 
 
+def feedback_fixture(code):
+    """TIA and the real modulator from their operating point, under a slow sine."""
+    tstart = 1e-6
+    release = tstart + RELEASE_CLOCK * TCLK + 5e-9
+    stop = tstart + FEEDBACK_WINDOW[1] * TCLK + 0.25 * TCLK
+    lines = [f".param tclk = {TCLK}",
+             "vsup   vdd   0     {vdd}",
+             "ibias  vdd   ib    dc 5u",
+             f"ibias1 vdd   ib1   dc {IBIAS1}",
+             f"ibias2 vdd   ib2   dc {IBIAS2}",
+             "rvcmt  vdd   vcm   50k",
+             "rvcmb  vcm   0     50k",
+             "cvcm   vcm   0     4p",
+             "cpd    iinp  iinn  50p",
+             f"ipd    iinn  iinp  sin(0 {FEEDBACK_NA}n {model.CLOCK_HZ / FEEDBACK_CYCLE} 0)",
+             f"vclk   clk   0     pulse(0 {{vdd}} {tstart} 2n 2n {{tclk/2 - 2n}} {{tclk}})",
+             f"vrst   rst   0     pwl(0 {{vdd}} {release} {{vdd}} {release + 2e-9} 0)",
+             "cbs    bs    0     2p"]
+    lines += [f"rd{bit}    d{bit}    {'vdd' if code >> bit & 1 else '0'}     1k" for bit in range(6)]
+    lines += ["xtia   vdd 0 iinp iinn outp outn vcm ib d0 d1 d2 d3 d4 d5 tia",
+              "xdsm   vdd 0 outp outn vcm ib1 ib2 clk rst bs dsm",
+              ".nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(iinp)={vdd/2} v(iinn)={vdd/2}",
+              "* Damped trapezoidal integration, as in the channel benches",
+              ".options xmu=0.2",
+              "* At the default reltol of 1e-3 the step that follows the chopper state",
+              "* read a quarter low at tt, with four times the residual of the fit.",
+              ".options reltol=1e-4",
+              ".options klu"]
+    windows = {"start": tstart + (FEEDBACK_WINDOW[0] - 0.25) * TCLK,
+               "stop": tstart + (FEEDBACK_WINDOW[1] - 0.25) * TCLK}
+    return lines, stop, windows
+
+
 def comparator_fixture():
     """The comparator under a slow ramp up and back down, 64 clocks each way."""
     ramp = 64 * TCLK
@@ -297,6 +336,24 @@ def simulate_sampling(folder, code):
                                          ["spice/tia.spice", "spice/dsm.spice"]))
 
 
+def simulate_feedback(folder, code):
+    lines, stop, windows = feedback_fixture(code)
+    nodes = ["xdsm.ph2", "xdsm.chs", "xdsm.chx", "bs", "xdsm.o1p", "xdsm.o1n", "xdsm.v1p", "xdsm.v1n",
+             "xdsm.a1p", "xdsm.b1p", "xdsm.a1n", "xdsm.b1n"]
+    lines += [".control", "save " + " ".join(f"v({node})" for node in nodes), f"tran 10n {stop} 0 10n",
+              "let ph2 = v(xdsm.ph2)",
+              "let chs = v(xdsm.chs)",
+              "let chx = v(xdsm.chx)",
+              "let bs = v(bs)",
+              "let stored = v(xdsm.o1p) - v(xdsm.v1p) - v(xdsm.o1n) + v(xdsm.v1n)",
+              "let held = v(xdsm.a1p) - v(xdsm.b1p) - v(xdsm.a1n) + v(xdsm.b1n)",
+              "let output = v(xdsm.o1p) - v(xdsm.o1n)"]
+    lines += wrdata("feedback.txt", ["ph2", "chs", "chx", "bs", "stored", "held", "output"]) + [".endc"]
+    write_values(folder / "feedback_setup.txt", windows)
+    run_ngspice(folder, "feedback", deck("sndr integrator 1 feedback", lines,
+                                         ["spice/tia.spice", "spice/dsm.spice"]))
+
+
 def simulate_blocks(folder):
     """Every block table of the model, at the corner of this run."""
     vdd = float(environment("SIGNOFF_VDD"))
@@ -313,6 +370,7 @@ def simulate_blocks(folder):
     simulate_noise(folder, vdd, code)
     simulate_comparator(folder)
     simulate_sampling(folder, code)
+    simulate_feedback(folder, code)
     return time.monotonic() - start
 
 
@@ -347,6 +405,7 @@ def without(params, loss):
         "comparator_offset": dict(comparator_offset=0.0),
         "sampled_gain": dict(sampled_gain=1.0),
         "tia_residual": dict(tia_residual=None),
+        "chopper_feedback": dict(chopped_offset=0.0, chopped_step=0.0, chopped_leak=0.0),
     }[loss]
     return replace(params, **changes)
 
@@ -365,7 +424,8 @@ def report(params, seeds=SEEDS):
             continue
         print(f"{name} = {figure:.6g}")
     if params.chop_pattern is None:
-        print("chopper: the transistor run shows no clean periodic swap, so OTA1's noise is taken unchopped")
+        print("chopper: the transistor run shows no clean periodic swap, so OTA1's noise is taken unchopped "
+              "and the feedback terms of the chopper state are left out")
     print("noise: estimates from .noise at 85 C and kT/C, because ngspice has no periodic noise "
           "analysis and its devices are silent in transient")
     for name in ("tia_noise_bench_pa", "tia_pa", "tia_alias_pa", "ktc_pa", "ota_pa", "held_pa"):
@@ -389,7 +449,7 @@ def report(params, seeds=SEEDS):
     print(f"y2_peak_v = {peaks[1]:.4g}")
 
     # each loss of the loop, taken out alone, at the worst seed
-    for loss in ("ota_curve", "ota_gain", "comparator_offset", "sampled_gain", "tia_residual"):
+    for loss in ("ota_curve", "ota_gain", "comparator_offset", "sampled_gain", "tia_residual", "chopper_feedback"):
         alone, _ = model_sndr(without(params, loss), seed=seed)
         print(f"sndr_without_{loss}_db = {alone.sndr_db:.2f}")
     for name in ("tia", "tia_alias", "ktc", "ota", "held"):

@@ -4,9 +4,8 @@
 
 import math
 import sys
-from pathlib import Path
-
 from dataclasses import replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -363,6 +362,41 @@ def chopper_run(time, vdd, chop="alternate", decisions=None):
     return [ph2, np.where(swap, vdd, 0.0), np.where(cross, vdd, 0.0), bs]
 
 
+FEEDBACK = {"offset": 40e-6, "gain": 0.999, "step": -0.16 - 300e-6, "leak": -600e-6,
+            "chop": -5e-6, "chop_step": -120e-6, "chop_leak": -300e-6}
+
+
+def feedback_run(time, vdd, terms, ratio, chop="alternate", clocks=48):
+    """A made-up feedback run whose integrator 1 gathers the given terms each clock.
+
+    The chopper, ph2 and the decisions are those of chopper_run. The held
+    sample changes at 0.3 of each period, Ci1's voltage at 0.75, in ph2.
+    """
+    period = 1 / model.CLOCK_HZ
+    rng = np.random.default_rng(7)
+    decisions = rng.random(clocks + 2) < 0.45
+    ph2, swap, cross, bs = chopper_run(time, vdd, chop=chop, decisions=decisions)
+    held = 0.08 * np.sin(2 * np.pi * np.arange(clocks + 2) / 19.0)
+    state = np.where(np.arange(clocks + 2) % 2 == 0, 1.0, -1.0) if chop == "alternate" else np.ones(clocks + 2)
+    stored = np.zeros(clocks + 2)
+    for n in range(clocks + 1):
+        s, c, y1 = (1.0 if decisions[n] else -1.0), state[n], stored[n]
+        gathered = (terms["offset"] + terms["gain"] * held[n] + terms["step"] * s + terms["leak"] * y1
+                    + c * (terms["chop"] + terms["chop_step"] * s))
+        stored[n + 1] = (y1 + gathered / ratio) / (1 - c * terms["chop_leak"] / ratio)
+    clock = np.clip(np.floor(time / period - 0.75).astype(int) + 1, 0, clocks + 1)
+    sample = np.clip(np.floor(time / period - 0.3).astype(int), 0, clocks + 1)
+    return [ph2, swap, cross, bs, stored[clock], held[sample], stored[clock]]
+
+
+def write_feedback(folder, vdd=1.8, ratio=2.0, terms=FEEDBACK, chop="alternate"):
+    period = 1 / model.CLOCK_HZ
+    time = np.linspace(0, 48 * period, 48 * 200 + 1)
+    write_table(folder / "feedback.txt", ["time", "ph2", "chs", "chx", "bs", "stored", "held", "output"],
+                np.column_stack([time] + feedback_run(time, vdd, terms, ratio, chop=chop)))
+    write_table(folder / "feedback_setup.txt", ["start", "stop"], [[2.2 * period, 46.2 * period]])
+
+
 def write_tables(folder, vdd=1.8, code=31, gain=0.99, cs1=14.4e-12, chop="alternate"):
     write_table(folder / "setup.txt", ["vdd", "temp", "code"], [[vdd, 27, code]])
     caps = {"cs1": cs1, "cd1": 1.28e-12, "ci1": 28.8e-12, "cs2": 2e-12, "cd2": 0.178e-12, "ci2": 4e-12}
@@ -401,6 +435,7 @@ def write_tables(folder, vdd=1.8, code=31, gain=0.99, cs1=14.4e-12, chop="altern
                 ["low_start", "low_stop", "high_start", "high_stop", "low_current", "high_current"],
                 [[9.75 * period, 17.75 * period, 37.75 * period, 45.75 * period,
                   (-0.04 + dac[code]) / 402e3, (0.04 + dac[code]) / 402e3]])
+    write_feedback(folder, vdd, ratio=28.8e-12 / cs1, chop=chop)
 
 
 def test_params_from_tables_known_answers(tmp_path):
@@ -432,7 +467,77 @@ def test_a_slipped_cs1_moves_the_model(tmp_path):
     assert params.full_scale == pytest.approx(1.6, rel=1e-3)
 
 
-@pytest.mark.parametrize("name", ["caps.txt", "dac.txt", "ota_dc.txt", "tia_noise.txt", "sampling_setup.txt"])
+def test_feedback_terms_from_the_run_known_answers(tmp_path):
+    write_tables(tmp_path)
+    params = model.params_from_tables(tmp_path)
+    assert params.feedback_offset == pytest.approx(FEEDBACK["offset"], abs=1e-8)
+    assert params.feedback_step == pytest.approx(FEEDBACK["step"] + params.full_scale, abs=1e-8)
+    assert params.chopped_offset == pytest.approx(FEEDBACK["chop"], abs=1e-8)
+    assert params.chopped_step == pytest.approx(FEEDBACK["chop_step"], abs=1e-8)
+    assert params.chopped_leak == pytest.approx(FEEDBACK["chop_leak"], abs=1e-8)
+    assert params.sources["feedback_gain"] == pytest.approx(FEEDBACK["gain"], abs=1e-6)
+    assert params.sources["feedback_leak_ppm"] == pytest.approx(600, abs=0.01)
+    assert params.sources["feedback_residual_uv"] < 1e-3
+    assert params.sources["feedback_chopped"] == 1
+
+
+def test_feedback_fit_in_both_chopper_orders():
+    rng = np.random.default_rng(3)
+    clocks = 64
+    held = rng.uniform(-0.08, 0.08, clocks)
+    decision = np.where(rng.random(clocks) < 0.5, 1.0, -1.0)
+    before = rng.uniform(-0.2, 0.2, clocks)
+    after = rng.uniform(-0.2, 0.2, clocks)
+    for first in (1.0, -1.0):
+        state = first * np.where(np.arange(clocks) % 2 == 0, 1.0, -1.0)
+        gathered = (FEEDBACK["offset"] + FEEDBACK["gain"] * held + FEEDBACK["step"] * decision + FEEDBACK["leak"] * before
+                    + state * (FEEDBACK["chop"] + FEEDBACK["chop_step"] * decision + FEEDBACK["chop_leak"] * after))
+        terms = model.feedback_fit(held, decision, state, before, after, gathered)
+        for name in model.FEEDBACK_TERMS:
+            assert terms[name] == pytest.approx(FEEDBACK[name], abs=1e-9)
+
+        # doubled chopper terms read double, and the output before and after are told apart
+        doubled = gathered + state * (FEEDBACK["chop_step"] * decision)
+        assert model.feedback_fit(held, decision, state, before, after, doubled)["chop_step"] == pytest.approx(
+            2 * FEEDBACK["chop_step"], abs=1e-9)
+        swapped = model.feedback_fit(held, decision, state, after, before, gathered)
+        assert abs(swapped["chop_leak"] - FEEDBACK["chop_leak"]) > 1e-5
+
+
+def test_feedback_fit_without_a_toggling_chopper_leaves_its_terms_out():
+    clocks = 32
+    held = np.linspace(-0.05, 0.05, clocks)
+    decision = np.where(np.arange(clocks) % 3 == 0, 1.0, -1.0)
+    output = np.cos(np.arange(clocks))
+    gathered = held - 0.16 * decision
+    terms = model.feedback_fit(held, decision, np.ones(clocks), output, output, gathered)
+    assert not terms["chopped"]
+    assert terms["chop_step"] == 0.0 and terms["chop_leak"] == 0.0
+    assert terms["step"] == pytest.approx(-0.16, abs=1e-9)
+    with pytest.raises(MeasurementError, match="four or more decisions of each sign"):
+        model.feedback_fit(held, np.ones(clocks), np.ones(clocks), output, output, gathered)
+    with pytest.raises(MeasurementError, match="matching"):
+        model.feedback_fit(held[:-1], decision, np.ones(clocks), output, output, gathered)
+
+
+def test_chopper_step_in_the_model_moves_sndr():
+    params = model.nominal_params(1.8, 27, 200e3, chop_pattern=(1.0, -1.0))
+    signal_hz = model.coherent_frequency(650, CLOCKS)
+    currents = model.sine_currents(model.amplitude_at(-6), signal_hz, CLOCKS)
+
+    def run(params):
+        channel = model.Channel(params, noise=False)
+        return model.sndr(np.array([channel.step(float(i), model.null_code(params)) for i in currents]), signal_hz).sndr_db
+
+    clean = run(params)
+    folded = run(replace(params, chopped_step=150e-6))
+    held_still = run(replace(params, chopped_step=150e-6, chop_pattern=(1.0,)))
+    assert clean - folded > 6
+    assert abs(held_still - clean) < 1.5
+
+
+@pytest.mark.parametrize("name", ["caps.txt", "dac.txt", "ota_dc.txt", "tia_noise.txt", "sampling_setup.txt",
+                                  "feedback.txt", "feedback_setup.txt"])
 def test_missing_block_table_fails_with_its_name(tmp_path, name):
     write_tables(tmp_path)
     (tmp_path / name).unlink()

@@ -79,6 +79,11 @@ class Params:
     held_noise: float = 0.0                 # held-sample spread of the TIA output, rms at v, V
     held_steps: tuple = ()                  # held sample's move with each earlier decision, latest first, V
     chop_pattern: tuple = None              # OTA1 chopper state a clock, one period of +1 and -1
+    feedback_offset: float = 0.0            # integrator 1's gathered charge over Cs1, V at v
+    feedback_step: float = 0.0              # change of the feedback level FS s, V
+    chopped_offset: float = 0.0             # the same terms that follow the chopper state c
+    chopped_step: float = 0.0
+    chopped_leak: float = 0.0               # share of y1 gathered with the sign of c as the chopper swaps
     clock_hz: float = CLOCK_HZ
     sources: dict = field(default_factory=dict)
     tia_residual: tuple = None              # (I, V) of the DC transfer off 2 Rf I
@@ -120,7 +125,8 @@ class Params:
         return replace(self, ota_gain1=math.inf, ota_gain2=math.inf, comparator_offset=0.0,
                        swing1=math.inf, swing2=math.inf, noise_psd=None, white_noise=0.0,
                        held_noise=0.0, held_steps=(), ota_curve1=None, ota_curve2=None,
-                       noise_parts=None)
+                       noise_parts=None, feedback_offset=0.0, feedback_step=0.0, chopped_offset=0.0,
+                       chopped_step=0.0, chopped_leak=0.0)
 
     def without_noise(self, name):
         """The same channel with one noise source left out, kT/C by the name ktc."""
@@ -221,7 +227,11 @@ class Channel:
     with s = +1 for a one. With a measured OTA transfer, each integrator
     takes its step from OtaTransfer instead. RST holds both integrators at
     zero. The held sample v also moves with the last decisions by the
-    measured held steps.
+    measured held steps. Integrator 1 gathers, besides that charge,
+        Cs1 (e0 + e_s s + c (e_c + e_cs s))
+    in the transfer and Cs1 c l_c y1[n+1] as the chopper swaps after it,
+    where c is the chopper state of the transfer phase, from the measured
+    pattern (0 without one), and the terms come from the feedback run.
     """
 
     NOISE_BLOCK = 65536
@@ -273,6 +283,9 @@ class Channel:
 
         bit = 1 if self.y2 > params.comparator_offset else 0
         s = 1.0 if bit else -1.0
+        chop = params.chop_pattern[self.clocks % len(params.chop_pattern)] if params.chop_pattern else 0.0
+        v += params.feedback_offset + params.feedback_step * s
+        v += chop * (params.chopped_offset + params.chopped_step * s)
         if self.signs:
             self.signs = [s] + self.signs[:-1]
 
@@ -289,6 +302,7 @@ class Channel:
                 y2 = self.p2 * self.y2 + self.g2 * charge2 / params.ci2
             else:
                 y2 = self.ota2.step(self.y2, charge2)
+            y1 += chop * params.chopped_leak * y1 * params.cs1 / params.ci1
             self.y1 = clip(y1, params.swing1)
             self.y2 = clip(y2, params.swing2)
         self.clocks += 1
@@ -475,22 +489,30 @@ def output_spectrum(bits, clock_hz=CLOCK_HZ):
     return power_spectrum(2.0 * bits - 1.0, clock_hz)
 
 
-def band_sndr(frequency, power, signal_hz, band=BAND_HZ):
-    """Signal to noise and distortion in the band, from a coherent sine."""
+def band_sndr(frequency, power, signal_hz, band=BAND_HZ, guard=SIGNAL_GUARD, low_bin=None):
+    """Signal to noise and distortion in the band, from a coherent sine.
+
+    A short record, whose band starts at bin 1, takes guard = 1, the main
+    lobe of the Hann window, and low_bin = 2: removing the mean zeroes bin 0,
+    so bin 1 keeps the leakage of a record that does not repeat exactly, and
+    the noise is averaged from bin 2 up and scaled to the whole band.
+    """
     spacing = frequency[1]
     position = signal_hz / spacing
     signal_bin = int(round(position))
     if abs(position - signal_bin) > 1e-6:
         raise MeasurementError(f"{signal_hz:.6g} Hz is not a whole bin of the record, so the sine is not coherent")
     first, last = int(math.ceil(band[0] / spacing - 1e-9)), int(math.floor(band[1] / spacing + 1e-9))
-    if first < 2:
+    if low_bin is None and first < 2:
         raise MeasurementError(f"the band starts within two bins of DC ({spacing:.4g} Hz a bin)")
-    if not first + SIGNAL_GUARD <= signal_bin <= last - SIGNAL_GUARD:
+    if not first + guard <= signal_bin <= last - guard:
         raise MeasurementError(f"the sine at {signal_hz:.6g} Hz lies outside the band {band[0]:g} to {band[1]:g} Hz")
 
-    signal_bins = np.arange(signal_bin - SIGNAL_GUARD, signal_bin + SIGNAL_GUARD + 1)
+    signal_bins = np.arange(signal_bin - guard, signal_bin + guard + 1)
     band_bins = np.arange(first, last + 1)
-    noise_bins = np.setdiff1d(band_bins, signal_bins)
+    noise_bins = np.setdiff1d(band_bins[band_bins >= (low_bin or 0)], signal_bins)
+    if noise_bins.size < 2:
+        raise MeasurementError(f"the band holds {noise_bins.size} noise bins beside the sine, fewer than two")
     signal = float(power[signal_bins].sum())
     noise = float(power[noise_bins].mean() * band_bins.size)
     if signal <= 0 or noise <= 0:
@@ -721,6 +743,55 @@ def held_steps(held, previous):
     return tuple(float(step) for step in steps), float(np.sqrt(np.mean(residual ** 2)))
 
 
+def clock_reads(time, transfer_phase, threshold, start, stop, lead):
+    """Times lead before each rising edge of the transfer phase in [start, stop)."""
+    edges = rising_edges(time, transfer_phase, threshold)
+    edges = edges[(edges >= start) & (edges < stop)]
+    if edges.size < 2:
+        raise MeasurementError(f"fewer than two transfer phases between {start:.4g} s and {stop:.4g} s")
+    return edges - lead
+
+
+FEEDBACK_TERMS = ("offset", "gain", "step", "leak", "chop", "chop_step", "chop_leak")
+
+
+def feedback_fit(held, decision, state, before, after, gathered):
+    """Terms of the charge that integrator 1 gathers in each clock.
+
+    Per clock n: gathered[n], the change of Ci1's voltage over the clock
+    times Ci1/Cs1, held[n], the TIA sample on Cs1, decision[n], s = +1 or -1
+    fed back in its ph2, state[n], the chopper state c of that ph2 (0 where
+    neither state was clean), and before[n] and after[n], integrator 1's
+    output y1 at the start of the clock and at its end, after the chopper
+    has swapped. The least-squares fit is
+        gathered = e0 + g v - FS' s + l y1 + c (e_c + e_cs s + l_c y1')
+    with y1' the output after the clock, and step is -FS'. Without eight
+    clocks in each chopper state the terms of c are left at zero, because
+    the fit can't tell them apart.
+    """
+    columns = [np.asarray(part, dtype=float) for part in (held, decision, state, before, after, gathered)]
+    if len({part.size for part in columns}) != 1 or columns[0].size < 16:
+        raise MeasurementError("the feedback fit needs matching held, decision, state, output and change vectors of 16 clocks or more")
+    held, decision, state, before, after, gathered = columns
+    if not np.all(np.isin(decision, (-1.0, 1.0))) or not np.all(np.isin(state, (-1.0, 0.0, 1.0))):
+        raise MeasurementError("decisions must be +1 or -1, and chopper states +1, 0 or -1")
+    if np.count_nonzero(decision > 0) < 4 or np.count_nonzero(decision < 0) < 4:
+        raise MeasurementError("the feedback run needs four or more decisions of each sign")
+
+    chopped = np.count_nonzero(state > 0) >= 8 and np.count_nonzero(state < 0) >= 8
+    regressors = [np.ones_like(held), held, decision, before]
+    if chopped:
+        regressors += [state, state * decision, state * after]
+    matrix = np.column_stack(regressors)
+    coefficients = np.linalg.lstsq(matrix, gathered, rcond=None)[0]
+    residual = gathered - matrix @ coefficients
+    terms = dict.fromkeys(FEEDBACK_TERMS, 0.0)
+    terms.update(zip(FEEDBACK_TERMS, (float(value) for value in coefficients)))
+    terms["residual"] = float(np.sqrt(np.mean(residual ** 2)))
+    terms["chopped"] = chopped
+    return terms
+
+
 def comparator_threshold(time, clock, difference, decision, threshold):
     """Offset of a clocked comparator and the width of its zone of mixed decisions.
 
@@ -797,12 +868,18 @@ TABLES = {
     "comp":      "comp.txt",
     "sampling":  "sampling.txt",
     "windows":   "sampling_setup.txt",
+    "feedback":  "feedback.txt",
+    "feedback_windows": "feedback_setup.txt",
 }
 
 CAPACITORS = ("cs1", "cd1", "ci1", "cs2", "cd2", "ci2")
 
 # Earlier decisions that the held TIA sample is fitted against
 HELD_TAPS = 2
+
+# Integrator 1 is read this long before each transfer phase, when Cs1 holds
+# its sample and the chopper has swapped.
+FEEDBACK_LEAD = 5e-9
 
 
 def read_values(path):
@@ -910,6 +987,37 @@ def params_from_tables(folder, noise=True):
             pattern = None
     figures["chopper_period"] = len(pattern) if pattern else 0
 
+    # charge that integrator 1 gathers in each chopper state
+    run = read_table(path["feedback"])
+    setup = read_values(path["feedback_windows"])
+    run_time = next(iter(run.values()))
+    run_phase = column(run, "ph2", path["feedback"])
+    start, stop = value(setup, "start", path["feedback_windows"]), value(setup, "stop", path["feedback_windows"])
+    reads = clock_reads(run_time, run_phase, vdd / 2, start, stop, FEEDBACK_LEAD)
+    period = float(np.median(np.diff(reads)))
+    stored = np.interp(reads, run_time, column(run, "stored", path["feedback"]))
+    run_held = np.interp(reads, run_time, column(run, "held", path["feedback"]))[:-1]
+    run_output = np.interp(reads, run_time, column(run, "output", path["feedback"]))
+    run_decision = np.where(np.interp(reads + FEEDBACK_LEAD + 0.05 * period, run_time,
+                                      column(run, "bs", path["feedback"])) > vdd / 2, 1.0, -1.0)[:-1]
+    run_states = chopper_states(run_time, run_phase, column(run, "chs", path["feedback"]),
+                                column(run, "chx", path["feedback"]), vdd / 2, start, stop)
+    if run_states.size < reads.size - 1:
+        raise MeasurementError(f"{path['feedback']} holds {run_states.size} whole transfer phases, fewer than {reads.size - 1}")
+    gathered = caps["ci1"] / caps["cs1"] * np.diff(stored)
+    terms = feedback_fit(run_held, run_decision, run_states[:reads.size - 1], run_output[:-1], run_output[1:], gathered)
+    full_scale = caps["cd1"] / caps["cs1"] * vdd
+    figures["feedback_clocks"] = gathered.size
+    figures["feedback_gain"] = terms["gain"]
+    figures["feedback_leak_ppm"] = -terms["leak"] * 1e6
+    figures["feedback_offset_uv"] = terms["offset"] * 1e6
+    figures["feedback_step_uv"] = (terms["step"] + full_scale) * 1e6
+    figures["chopped_offset_uv"] = terms["chop"] * 1e6
+    figures["chopped_step_uv"] = terms["chop_step"] * 1e6
+    figures["chopped_leak_ppm"] = terms["chop_leak"] * 1e6
+    figures["feedback_residual_uv"] = terms["residual"] * 1e6
+    figures["feedback_chopped"] = int(terms["chopped"])
+
     # integrator OTAs
     ota_table = read_table(path["ota_dc"])
     transfers = []
@@ -934,7 +1042,9 @@ def params_from_tables(folder, noise=True):
                     ota_gain1=transfers[0][0], ota_gain2=transfers[1][0],
                     ota_curve1=transfers[0][2], ota_curve2=transfers[1][2],
                     comparator_offset=offset, step_tau=rf * CF,
-                    tia_residual=(current, tia_residual_v), held_steps=steps, chop_pattern=pattern)
+                    tia_residual=(current, tia_residual_v), held_steps=steps, chop_pattern=pattern,
+                    feedback_offset=terms["offset"], feedback_step=terms["step"] + full_scale,
+                    chopped_offset=terms["chop"], chopped_step=terms["chop_step"], chopped_leak=terms["chop_leak"])
     figures["full_scale_mv"] = params.full_scale * 1e3
     figures["code"] = code
     figures["vos_null_mv"] = params.dac[code] * 1e3
