@@ -451,3 +451,9 @@ the plan carries.
      - The goal on spec.sndr in signoff/isasigma.toml; the crossing
        ss_cold_low_rc, at 70.36 dB, stands in signoff/pending (design
        notes, section 16.5).
+   * - 38
+     - Integrator 2 sampling and shorting Cd2 while OTA1's chopper swaps
+       makes Ci1's charge follow the chopper state.
+     - blocking
+     - Integrator 2 on a late phase.
+     - sndr feedback run, fault integrator2_on_ph1.

@@ -111,16 +111,16 @@ xu6p    chx    chxb   VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=
 xota2   VDD VSS v2n v2p o2p o2n VCM IBIAS2 ph1 ph2 ota
 
 * sampling
-xs2i1n  a2p    ph1    o1p    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xs2i1p  a2p    ph1b   o1p    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-xs2i2n  a2n    ph1    o1n    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
-xs2i2p  a2n    ph1b   o1n    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xs2i1n  a2p    ph1l   o1p    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xs2i1p  a2p    ph1lb  o1p    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
+xs2i2n  a2n    ph1l   o1n    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xs2i2p  a2n    ph1lb  o1n    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 xs2c1n  b2p    ph1e   VCM    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xs2c1p  b2p    ph1eb  VCM    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 xs2c2n  b2n    ph1e   VCM    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xs2c2p  b2n    ph1eb  VCM    VDD  sky130_fd_pr__pfet_01v8_lvt w=1.68  l=0.35 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
-xs2dn   d2p    ph1    d2n    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xs2dp   d2p    ph1b   d2n    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xs2dn   d2p    ph1l   d2n    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xs2dp   d2p    ph1lb  d2n    VDD  sky130_fd_pr__pfet_01v8_lvt w=0.84  l=0.35 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 
 * charge transfer
 xs2a1n  a2p    ph2    VCM    VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -145,6 +145,23 @@ xc2d1   d2p    b2p    sky130_fd_pr__cap_mim_m3_1       w=9.28  l=9.28  $ Cd2 = 0
 xc2d2   d2n    b2n    sky130_fd_pr__cap_mim_m3_1       w=9.28  l=9.28
 xc2i1   v2p    o2p    sky130_fd_pr__cap_mim_m3_1       w=44.57 l=44.57  $ Ci2 = 4 pF, gain 1/2
 xc2i2   v2n    o2n    sky130_fd_pr__cap_mim_m3_1       w=44.57 l=44.57
+
+* Late phase of integrator 2
+* Integrator 2 starts sampling o1 and shorting Cd2 0.1 to 0.19 us into ph1,
+* on ph1 and an RC-delayed copy of it, and stops with ph1. At the start of ph1
+* both kicked o1 through Cs2, with the sign of the last decision and of y1,
+* while OTA1's chopper swapped and left o1 floating, so the charge that Ci1
+* gathered followed the chopper state and folded quantisation noise from
+* half the clock rate into the band. The slow RC edge only sets when the
+* phase starts, and ph1 ends it at once.
+xrl1    ph1    ph1dly VSS  sky130_fd_pr__res_high_po   w=0.69  l=426.1   $ 200 kOhm
+xcl1    ph1dly VSS    sky130_fd_pr__cap_mim_m3_1       w=22.3  l=22.3    $ 1 pF
+xl1na   ph1lb  ph1    ph1ls  VSS  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl1nb   ph1ls  ph1dly VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl1pa   ph1lb  ph1    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ ends the phase with ph1
+xl1pb   ph1lb  ph1dly VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl2n    ph1l   ph1lb  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+xl2p    ph1l   ph1lb  VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94
 
 * ----------------------------------------------------------------------------
 * Integrator reset
@@ -214,6 +231,8 @@ cwph2eb ph2eb  VSS    20f
 cwvcm   VCM    VSS    20f
 cwrst   RST    VSS    20f
 cwrstb  rstb   VSS    10f
+cwph1l  ph1l   VSS    10f
+cwph1lb ph1lb  VSS    10f
 cwo1p   o1p    VSS    10f
 cwo1n   o1n    VSS    10f
 

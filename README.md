@@ -140,6 +140,7 @@ matplotlib).
 | `make datasheet` | the datasheet's plots in doc/plots, from the benches it runs and the model's records |
 | `make crossings` | the shortest bench of each block at the corner crossings (benches/crossings.toml) |
 | `make model-crossings` | the sndr bench at the corner crossings |
+| `make sine-records` | the whole channel on transistors under a -6 dBFS sine, 2048 bits at tt and ff_hot, held to 70 dB (benches/records.toml, hours a corner) |
 
 `make sim CORNER=ss_cold` runs another corner. CI runs `.ci/run`, which
 installs what it uses and runs `make check`. On an 8-core machine the run of

@@ -38,7 +38,12 @@ the chamber clean.
 The first integrator has twice the capacitors of the second in proportion
 (Cs1 28.8 pF, Cd1 2.56 pF and Ci1 57.6 pF a side) and a pair of OTAs in
 parallel, chopped at half the clock rate between the integrating
-capacitors, so their flicker noise lies at 256 kHz, out of the band. The analog channel is one SPICE subcircuit a block (spice/). The TIA
+capacitors, so their flicker noise lies at 256 kHz, out of the band. The
+chopper swaps at the start of ph1. Integrator 2 samples o1 and shorts its
+feedback plates only from 0.10 to 0.19 us later, so nothing that follows
+the last decision reaches o1 while the swap leaves it floating, and the
+charge that integrator 1 gathers does not depend on the chopper state. The
+analog channel is one SPICE subcircuit a block (spice/). The TIA
 core tia_amp is drawn (layout/tia_amp.py) and is simulated extracted in
 every bench. The calibration sequencer is rtl/isasigma_cal.sv.
 
@@ -140,10 +145,15 @@ ff_hot the error includes the resistor corner as a gain error. The corner
 crossings beyond the three corners are given in the Isasigma design notes,
 section 10.
 
-The plots in sections 5, 8 and 9 were made before integrator 1 was doubled
-and the core redrawn, from the runs of commit 97089b8, and have not been
-redrawn since. They show the same curves within the changes of the table
-above (tia_pm by at most 1.5 degrees). They are made by `make datasheet`
+The plots of the TIA in sections 5, 8 and 9 (DAC transfer, input noise and
+loop gain) were made before integrator 1 was doubled and the core redrawn,
+from the runs of commit 97089b8, and have not been redrawn since. They show
+the same curves within the changes of the table above (tia_pm by at most
+1.5 degrees). The two plots of the model in section 8 (SNDR against level
+and the spectrum) come from the model records of the sndr runs of the
+Isasigma design notes, section 17.1 (`python3 benches/sndr.py --tables RUN
+--levels CSV` and `--spectrum CSV`, as `make model-records` runs them).
+They are made by `make datasheet`
 (doc/datasheet_plots.py), which runs each bench it plots with `signoff sim
 signoff/isasigma.toml BENCH --corner CORNER --samples 0 --out
 build/datasheet/BENCH_CORNER -j 1` and reads the model's records written by
@@ -334,7 +344,9 @@ shows it, so its flicker noise lies at 256 kHz and its column is its sampled
 channel noise, folded into the band. The held-sample column is what remains
 of the held TIA sample's spread once its move with the two earlier
 decisions is taken out, which the model carries as a change of the feedback
-level.
+level. The model also carries the charge that integrator 1 gathers in each
+chopper state, from the sndr bench's feedback run at reltol 1e-4 (Isasigma
+design notes, section 17).
 
 | Corner | TIA (pA) | Aliased TIA (pA) | kT/C of Cs1 and Cd1 (pA) | OTA1 (pA) | Held sample (pA) | Quantisation (pA) | Total (pA) | SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|

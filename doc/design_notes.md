@@ -763,6 +763,7 @@ simulations. The table lists the source of each parameter.
 | comparator offset | transient with a ramp of +-5 mV up and back over 128 clocks, reltol 1e-5 | comp alone, clock from a source |
 | TIA noise | .noise at 85 C to 25 MHz, Cs1 attached, at the null code | TIA fixture |
 | OTA1 noise | .noise at 85 C to 1.2 GHz at the summing node | integrator 1 as in ph2, capacitors without switches |
+| charge of integrator 1 in each chopper state | transient at reltol 1e-4 under a 100 nA sine of 64 clocks, clocks 16 to 64 (section 17.1) | tia and dsm from their DC point, as for g_s |
 
 The noise figures are estimates from .noise and kT/C, because ngspice has no
 periodic noise analysis and its devices are silent in transient. The TIA
@@ -1680,3 +1681,120 @@ devices. A single OTA of twice the widths in place of the pair took 18 %
 less time than the pair in an earlier side-by-side run, and is the first
 step to take back. Every figure of that CI run met its row, and its only
 failure was the Cs1 fault above.
+
+## 17. Integrator 2 on a late phase, and integrator 1's charge in each chopper state
+
+OTA1's chopper swaps at the start of ph1, and its break-before-make gap
+leaves o1 and the summing nodes of integrator 1 floating for about 0.3 ns.
+Nothing that moves with the last decision may reach o1 then. Integrator 2
+therefore samples o1 and shorts the plates of Cd2 on a late phase, ph1l,
+which rises 0.10, 0.13 and 0.19 us after ph1 at ff_hot, tt and ss_cold and
+falls 0.35 to 0.77 ns after ph1, ahead of ph2e and ph2. ph1l is a NAND of
+ph1 and ph1 delayed by 200 kOhm and 1 pF, and an inverter. The slow RC edge
+only sets when the phase starts, and no regenerative stage sits on it, so
+the simulator follows it. Bottom-plate sampling is kept, because b2 still
+leaves VCM with ph1e before a2 leaves o1. The figures above come from
+copies of the sampled-gain deck with ph1, ph1l, ph2 and ph2e saved at the
+three corners, with a 2 ns step limit.
+
+### 17.1 Feedback run of the model
+
+The sndr bench runs the TIA and the modulator from their DC point under a
+sine of 100 nA and 64 clocks, at reltol 1e-4 with a 10 ns step limit
+(benches/sndr.py, simulate_feedback). At each clock from 16 to 64 it reads,
+5 ns before ph2, the voltage on Ci1, the sample held on Cs1 and the output
+of integrator 1, then the decision fed back in that ph2 and the chopper
+state of that ph2. The charge that Ci1 gathers over each clock, over Cs1,
+is fitted (python/isasigma/model.py, feedback_fit) to
+
+    e0 + g v - FS' s + l y1 + c (e_c + e_cs s + l_c y1')
+
+where y1' is integrator 1's output after the clock, once the chopper has
+swapped. The model adds e0, FS - FS', e_c, e_cs and l_c to integrator 1's
+step, with c from the chopper pattern of the sampled-gain run. g and l are
+printed only, because the sampled gain and the OTA's DC transfer already
+carry them. Without eight clocks in each chopper state the terms of c are
+left at zero. The table gives `signoff sim signoff/isasigma.toml sndr
+--corner C -j 1` on the circuit as drawn now.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| e_cs, step of the chopper state (uV) | -0.24 | -0.20 | -0.70 |
+| l_c, leak of the chopper state (ppm) | -58 | 17 | -140 |
+| FS - FS', change of the feedback level (uV) | 19.4 | 99.4 | 138.6 |
+| rms left by the fit (uV) | 2.8 | 2.5 | 2.9 |
+| sndr_db, worst of eight seeds | 72.23 | 73.02 | 71.26 |
+| sndr_mean_db | 72.87 | 73.76 | 71.97 |
+| without the chopper terms (dB) | 72.57 | 72.83 | 72.05 |
+| block simulations (block_seconds) | 756 s | 750 s | 738 s |
+
+The runs were made three at a time beside four whole-channel records on the
+8-core machine, so the block times are longer than alone.
+
+With integrator 2 on ph1, as before, the same bench gave e_cs of -136.8,
+-75.8 and -162.9 uV, l_c of -286, 39 and -512 ppm, and 65.42, 69.33 and
+63.64 dB, against 72.24, 72.87 and 71.75 dB without the chopper terms. At
+the default reltol of 1e-3 the feedback run read e_cs at tt a quarter low
+(-102.5 uV) with four times the rms left (27.8 uV).
+
+The planted fault tests/faults/integrator2_on_ph1.patch puts integrator 2's
+sampling switches and the short of Cd2 back on ph1 and ph1b.
+
+### 17.2 Whole-channel sine records
+
+`make sine-records` runs benches/records.toml at tt and ff_hot, out of CI.
+The bench (benches/sine.sp) runs the top cell on transistors, with the
+extracted core, from a 10 us supply ramp, with RST and code 32 through
+kit buffers (sky130_fd_sc_hd__buf_2), BS read by a kit flip-flop
+(sky130_fd_sc_hd__dfxtp_1), RST released 24 clocks after the clock starts
+and 64 clocks dropped. Its input is a -6 dBFS sine of 3 cycles in 2048
+bits, and it runs at reltol 1e-4 with a 100 ns step limit. SNDR is taken
+over the 2048 bits with a Hann window, over bins 1 to 8 (250 Hz to 2 kHz),
+the sine owning its bin and one on each side, and the bench refuses a
+record in which BS changed more than 100 ns after the fall of ph1e. The
+transient is noiseless, so the figure holds quantisation, distortion and
+the errors of the loop, and no device noise. The ideal loop with the same
+record and estimator is printed beside it.
+
+The table gives the records of the circuit with integrator 2 on ph1
+(`signoff sim benches/records.toml sine --corner C -j 1`, 3 h 25 min at tt
+and 3 h 18 min at ff_hot on one core each, read by benches/sine_post.py).
+
+| Figure | tt | ff_hot |
+|---|---|---|
+| sndr_db | 67.32 | 60.78 |
+| ideal loop, same record and estimator (dB) | 76.70 | 80.15 |
+| signal against the design transfer (dBFS) | -6.15 | -7.08 |
+| late decisions | 0 | 0 |
+| flip-flop misses | 0 | 4 |
+
+### 17.3 Crossings
+
+`make model-crossings CROSSINGS_JOBS=3` (30 min 49 s, beside two sine
+records) ran the sndr bench at the six crossings of benches/crossings.toml,
+and the table gives its figures.
+
+| Crossing corner | e_cs (uV) | l_c (ppm) | sndr_db, worst of eight | mean | without the chopper terms |
+|---|---|---|---|---|---|
+| ss_cold_typical_rc | -0.22 | 6 | 71.81 | 72.49 | 71.91 |
+| ff_hot_low_supply | 0.17 | -86 | 71.58 | 72.20 | 71.49 |
+| ss_cold_low_rc | 0.10 | 11 | 70.77 | 71.21 | 71.03 |
+| ff_hot_high_rc | -0.55 | -81 | 73.38 | 74.08 | 73.27 |
+| ff_cold | 0.04 | -130 | 70.59 | 71.56 | 70.32 |
+| ss_hot | -0.10 | -16 | 73.19 | 74.13 | 73.35 |
+
+Every crossing meets the row of 70 dB, and two miss the project's target of
+71.0 dB on the worst seed, ss_cold_low_rc and ff_cold. The chopper terms
+move SNDR by less than the spread of the seeds there, so the misses come
+from the spread of the quantisation pattern and the noise, as in section
+16.5, and they stand in signoff/pending.
+
+### 17.4 Failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The channel on transistors gave 67.32 dB at tt and 60.78 dB at ff_hot in the sine records, and the model with integrator 1's charge from the feedback run 65.42, 69.33 and 63.64 dB | Integrator 2 sampled o1 and shorted the plates of Cd2 from the start of ph1, while OTA1's chopper swapped and its break-before-make gap left o1 and the summing nodes floating. In a copy of the sampled-gain deck at tt with the inner nodes saved, the short pulled b2 by 0.21 V and a2, which was on o1, by 0.20 V, and the summing node on the side of the last decision dipped by 0.19 V. Split into the transfer and the rest of the clock, the transfer held no term of the chopper state (under 0.1 uV) and the rest -138 uV times the decision. With the short alone on an ideal clock 200 ns late that term fell to 0.1 uV, and with the sampling switches late too l_c fell from -220 to -40 ppm at tt and from -480 to -140 ppm at ff_hot | Integrator 2 on the late phase ph1l |
+| The benches could not show that fault | The model carried the chopper as a sign pattern on OTA1's noise only, no run measured what integrator 1 gathers in each chopper state, and no bench passed a sine through the transistor channel | Feedback run in the sndr bench, and the sine records |
+| A first mend, the chopper swap itself delayed by an RC and a Schmitt trigger, could not be simulated reliably | The Schmitt trigger regenerated within one time step, and ngspice stepped over about half of the swaps in 1 ns steps, so the break-before-make gap read 22 ps instead of 330 ps and the model took OTA1's noise unchopped at tt. A 3 ns step limit or trtol = 1 still missed 2 and 4 swaps in 29, at 1.5 and 1.9 times the run time. A wiring of it that clocked the toggle on the delayed clock, whose complement lagged, missed swaps outright | Dropped. The swap stays on the clock edge, where the source's breakpoint makes the simulator resolve it, and integrator 2 moves instead |
+| The sine record read 53.8 dB at tt and 25.7 dB at ff_hot in its first form | Bin 1 held the leakage of a record that does not repeat exactly, because removing the mean zeroes bin 0 under the Hann window. At ff_hot the kit flip-flop kept a one at 4 edges where BS had been low for 975 ns | The noise is averaged from bin 2 up, and the record reads BS at the rising edges and counts the flip-flop's misses apart. The misses were not examined further |
+| The sndr bench timed out after 20 minutes | The feedback run added 6 to 12 minutes beside other runs | Time-out of 40 minutes, 75 for agree |
