@@ -129,6 +129,10 @@ cbs   bs 0 2p
 * Damped trapezoidal integration, as in the chain bench
 .options xmu=0.2
 
+* KLU, the sparse solver that took 16 % off a 72-clock run of the whole
+* channel at tt.
+.options klu
+
 .control
 set num_threads=1
 save v(clk) v(rst) v(bs) v(xchan.outp) v(xchan.outn) v(xchan.xdsm.o2p) v(xchan.xdsm.o2n)

@@ -147,15 +147,21 @@ xc2i1   v2p    o2p    sky130_fd_pr__cap_mim_m3_1       w=44.57 l=44.57  $ Ci2 = 
 xc2i2   v2n    o2n    sky130_fd_pr__cap_mim_m3_1       w=44.57 l=44.57
 
 * Late phase of integrator 2
-* Integrator 2 starts sampling o1 and shorting Cd2 0.1 to 0.19 us into ph1,
-* on ph1 and an RC-delayed copy of it, and stops with ph1. At the start of ph1
-* both kicked o1 through Cs2, with the sign of the last decision and of y1,
-* while OTA1's chopper swapped and left o1 floating, so the charge that Ci1
-* gathered followed the chopper state and folded quantisation noise from
-* half the clock rate into the band. The slow RC edge only sets when the
-* phase starts, and ph1 ends it at once.
-xrl1    ph1    ph1dly VSS  sky130_fd_pr__res_high_po   w=0.69  l=426.1   $ 200 kOhm
-xcl1    ph1dly VSS    sky130_fd_pr__cap_mim_m3_1       w=22.3  l=22.3    $ 1 pF
+* Integrator 2 samples o1 and shorts Cd2 on ph1l, which rises 5 to 9 ns after
+* ph1 and falls with it. OTA1's chopper swaps at the start of ph1, and its
+* break-before-make gap leaves o1 and the summing nodes of integrator 1
+* floating; a load switched onto o1 then would leave charge on Ci1 that
+* follows the chopper state and the last decision, and fold quantisation
+* noise from half the clock rate into the band. ph1l is a NAND of ph1 and
+* ph1 through four slow inverters, and an inverter.
+xl0an   ph1da  ph1    VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long, 1.3 to 2.2 ns a stage, several ns past the last chopper edge
+xl0ap   ph1da  ph1    VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl0bn   ph1db  ph1da  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl0bp   ph1db  ph1da  VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl0cn   ph1dc  ph1db  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl0cp   ph1dc  ph1db  VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl0dn   ph1dly ph1dc  VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xl0dp   ph1dly ph1dc  VDD    VDD  sky130_fd_pr__pfet_01v8     w=0.42  l=2    ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xl1na   ph1lb  ph1    ph1ls  VSS  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xl1nb   ph1ls  ph1dly VSS    VSS  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 xl1pa   ph1lb  ph1    VDD    VDD  sky130_fd_pr__pfet_01v8     w=1.68  l=0.15 ad=0.4872 as=0.4872 pd=3.94   ps=3.94   $ ends the phase with ph1

@@ -40,9 +40,10 @@ The first integrator has twice the capacitors of the second in proportion
 parallel, chopped at half the clock rate between the integrating
 capacitors, so their flicker noise lies at 256 kHz, out of the band. The
 chopper swaps at the start of ph1. Integrator 2 samples o1 and shorts its
-feedback plates only from 0.10 to 0.19 us later, so nothing that follows
-the last decision reaches o1 while the swap leaves it floating, and the
-charge that integrator 1 gathers does not depend on the chopper state. The
+feedback plates only 5 to 9 ns later, once the swap is over, so nothing
+that follows the last decision reaches o1 while the swap leaves it
+floating, and the charge that integrator 1 gathers does not depend on the
+chopper state. The
 analog channel is one SPICE subcircuit a block (spice/). The TIA
 core tia_amp is drawn (layout/tia_amp.py) and is simulated extracted in
 every bench. The calibration sequencer is rtl/isasigma_cal.sv.

@@ -1665,7 +1665,7 @@ noise is fixed by Rf. The miss stands in signoff/pending.
 | The sndr bench could not build the OTA fixtures | The OTA decks did not include spice/dsm.spice, where the chopped pair is defined | Include it |
 | A planted Cs1 fault would have crashed the bench instead of failing its row | A consistency check of the TIA fixture's Cs1 against the modulator's | The noise deck of the sndr bench takes Cs1 from the modulator's netlist, and a unit test holds the noise bench to it |
 | Held noise of 6.1 pA at ss_cold | The held samples were fitted against one earlier decision, so the second decision's move was counted as noise | Fit against two earlier decisions |
-| The planted Cs1 fault was not counted as caught in the clean-clone CI run of commit 18200d8 | With the fault at ff_hot, the comparator's latch flipped numerically 981 ns after its decision even with the 10 ns step limit, the TIA output was kicked by 4 mV inside the low sampled-gain window, and the bench refused the window instead of giving a figure | Not mended. The fault stands as a listed miss in signoff/pending. At tt and ss_cold the same fault gave 58.71 and 60.59 dB |
+| The planted Cs1 fault was not counted as caught in the clean-clone CI run of commit 18200d8 | With the fault at ff_hot, the comparator's latch flipped numerically 981 ns after its decision even with the 10 ns step limit, the TIA output was kicked by 4 mV inside the low sampled-gain window, and the bench refused the window instead of giving a figure | Not mended in the bench. At tt and ss_cold the same fault gave 58.71 and 60.59 dB. In the clean-clone CI run of commit fa75a80, with integrator 2 on its late phase (section 17), the faults check counted the fault as caught, and its row left signoff/pending |
 
 ### 16.7 Run times
 
@@ -1688,14 +1688,16 @@ OTA1's chopper swaps at the start of ph1, and its break-before-make gap
 leaves o1 and the summing nodes of integrator 1 floating for about 0.3 ns.
 Nothing that moves with the last decision may reach o1 then. Integrator 2
 therefore samples o1 and shorts the plates of Cd2 on a late phase, ph1l,
-which rises 0.10, 0.13 and 0.19 us after ph1 at ff_hot, tt and ss_cold and
-falls 0.35 to 0.77 ns after ph1, ahead of ph2e and ph2. ph1l is a NAND of
-ph1 and ph1 delayed by 200 kOhm and 1 pF, and an inverter. The slow RC edge
-only sets when the phase starts, and no regenerative stage sits on it, so
-the simulator follows it. Bottom-plate sampling is kept, because b2 still
+which rises 5.1, 6.4 and 8.8 ns after ph1 at ff_hot, tt and ss_cold, 4.3
+ns or more after the last edge of the chopper's controls, and falls 0.15
+to 0.36 ns after ph1, 0.6 to 1.0 ns after ph1e and 1.1 to 3.0 ns ahead of
+ph2. ph1l is a NAND of ph1 and ph1 through four inverters of 2 um long
+devices, and an inverter. Bottom-plate sampling is kept, because b2 still
 leaves VCM with ph1e before a2 leaves o1. The figures above come from
-copies of the sampled-gain deck with ph1, ph1l, ph2 and ph2e saved at the
-three corners, with a 2 ns step limit.
+runs of the TIA and the modulator from their DC point under +100 nA for
+64 clocks, with the phases and the chopper's controls saved at the three
+corners, at reltol 1e-4 with a 10 ns
+step limit, read at mid-rail.
 
 ### 17.1 Feedback run of the model
 
@@ -1719,17 +1721,20 @@ left at zero. The table gives `signoff sim signoff/isasigma.toml sndr
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| e_cs, step of the chopper state (uV) | -0.24 | -0.20 | -0.70 |
-| l_c, leak of the chopper state (ppm) | -58 | 17 | -140 |
-| FS - FS', change of the feedback level (uV) | 19.4 | 99.4 | 138.6 |
-| rms left by the fit (uV) | 2.8 | 2.5 | 2.9 |
-| sndr_db, worst of eight seeds | 72.23 | 73.02 | 71.26 |
-| sndr_mean_db | 72.87 | 73.76 | 71.97 |
-| without the chopper terms (dB) | 72.57 | 72.83 | 72.05 |
-| block simulations (block_seconds) | 756 s | 750 s | 738 s |
+| e_cs, step of the chopper state (uV) | -0.04 | 0.20 | -0.64 |
+| l_c, leak of the chopper state (ppm) | -59 | 6 | -147 |
+| FS - FS', change of the feedback level (uV) | 20.1 | 99.6 | 140.3 |
+| rms left by the fit (uV) | 2.6 | 2.5 | 2.9 |
+| sndr_db, worst of eight seeds | 72.38 | 73.30 | 71.60 |
+| sndr_mean_db | 73.03 | 73.73 | 71.99 |
+| without the chopper terms (dB) | 71.92 | 73.04 | 71.53 |
+| block simulations (block_seconds) | 907 s | 911 s | 847 s |
 
-The runs were made three at a time beside four whole-channel records on the
-8-core machine, so the block times are longer than alone.
+The runs were made three at a time beside a whole-channel run and three
+shorter transient runs on the 8-core machine, so the block times are
+longer than alone. With the chopper terms taken out the worst seed moves
+by 0.07 to 0.46 dB, less than the spread of the eight seeds at each
+corner (0.8 to 1.2 dB).
 
 With integrator 2 on ph1, as before, the same bench gave e_cs of -136.8,
 -75.8 and -162.9 uV, l_c of -286, 39 and -512 ppm, and 65.42, 69.33 and
@@ -1770,24 +1775,25 @@ and 3 h 18 min at ff_hot on one core each, read by benches/sine_post.py).
 
 ### 17.3 Crossings
 
-`make model-crossings CROSSINGS_JOBS=3` (30 min 49 s, beside two sine
-records) ran the sndr bench at the six crossings of benches/crossings.toml,
-and the table gives its figures.
+`make model-crossings CROSSINGS_JOBS=3` (39 min 32 s, beside two sine
+records and a chain run) ran the sndr bench at the six crossings of
+benches/crossings.toml, and the table gives its figures.
 
 | Crossing corner | e_cs (uV) | l_c (ppm) | sndr_db, worst of eight | mean | without the chopper terms |
 |---|---|---|---|---|---|
-| ss_cold_typical_rc | -0.22 | 6 | 71.81 | 72.49 | 71.91 |
-| ff_hot_low_supply | 0.17 | -86 | 71.58 | 72.20 | 71.49 |
-| ss_cold_low_rc | 0.10 | 11 | 70.77 | 71.21 | 71.03 |
-| ff_hot_high_rc | -0.55 | -81 | 73.38 | 74.08 | 73.27 |
-| ff_cold | 0.04 | -130 | 70.59 | 71.56 | 70.32 |
-| ss_hot | -0.10 | -16 | 73.19 | 74.13 | 73.35 |
+| ss_cold_typical_rc | -0.19 | 4 | 71.98 | 72.62 | 71.93 |
+| ff_hot_low_supply | 0.04 | -86 | 71.49 | 72.15 | 71.94 |
+| ss_cold_low_rc | 0.12 | 8 | 70.84 | 71.35 | 70.29 |
+| ff_hot_high_rc | -0.54 | -88 | 73.62 | 74.16 | 73.41 |
+| ff_cold | 0.12 | -140 | 70.74 | 71.34 | 70.76 |
+| ss_hot | -0.09 | -18 | 73.36 | 74.13 | 72.90 |
 
 Every crossing meets the row of 70 dB, and two miss the project's target of
 71.0 dB on the worst seed, ss_cold_low_rc and ff_cold. The chopper terms
-move SNDR by less than the spread of the seeds there, so the misses come
-from the spread of the quantisation pattern and the noise, as in section
-16.5, and they stand in signoff/pending.
+move SNDR there by 0.55 and 0.02 dB, less than the spread of the eight
+seeds (1.20 and 1.11 dB), so the misses come from the spread of the
+quantisation pattern and the noise, as in section 16.5, and they stand in
+signoff/pending.
 
 ### 17.4 Failures met
 
@@ -1798,3 +1804,4 @@ from the spread of the quantisation pattern and the noise, as in section
 | A first mend, the chopper swap itself delayed by an RC and a Schmitt trigger, could not be simulated reliably | The Schmitt trigger regenerated within one time step, and ngspice stepped over about half of the swaps in 1 ns steps, so the break-before-make gap read 22 ps instead of 330 ps and the model took OTA1's noise unchopped at tt. A 3 ns step limit or trtol = 1 still missed 2 and 4 swaps in 29, at 1.5 and 1.9 times the run time. A wiring of it that clocked the toggle on the delayed clock, whose complement lagged, missed swaps outright | Dropped. The swap stays on the clock edge, where the source's breakpoint makes the simulator resolve it, and integrator 2 moves instead |
 | The sine record read 53.8 dB at tt and 25.7 dB at ff_hot in its first form | Bin 1 held the leakage of a record that does not repeat exactly, because removing the mean zeroes bin 0 under the Hann window. At ff_hot the kit flip-flop kept a one at 4 edges where BS had been low for 975 ns | The noise is averaged from bin 2 up, and the record reads BS at the rising edges and counts the flip-flop's misses apart. The misses were not examined further |
 | The sndr bench timed out after 20 minutes | The feedback run added 6 to 12 minutes beside other runs | Time-out of 40 minutes, 75 for agree |
+| The chain bench gave no figure within its 50 minutes at any corner in the clean-clone CI run of commit fa75a80, where ph1l came from ph1 through 200 kOhm and 1 pF | The late phase made the whole channel slower to simulate. Side by side, a 72-clock run of the whole channel at tt took 185 to 197 s before the late phase and 222 to 232 s with it | ph1l from four inverters of 2 um long devices, a delay set by devices with no slow edge at the NAND, 5 to 9 ns after ph1; the KLU solver in the chain and codestep benches (162 s against 177 s before the late phase, side by side); time-outs of 100 minutes for chain and agree and 45 for codestep. The chain run at tt then took 43 min beside six other runs |
