@@ -52,32 +52,36 @@ after every code change, so the modulator restarts from zero state.
 ## 3. Results
 
 The figures below come from one run of `.ci/run` on a clean clone of commit
-18200d8 (`make check`, which runs `signoff run signoff/isasigma.toml` and
+d45d4a4 (`make check`, which runs `signoff run signoff/isasigma.toml` and
 then `signoff run signoff/tia_amp.toml`). The tree differs from it only in
-documents, the pending list and the time-outs of the whole-channel benches.
-The TIA core tia_amp is simulated extracted from its layout in every
-transistor bench of both configurations, with the schematic feedback
-network, modulator and bias block around it. signoff labels the channel's
-rows "met on the schematic", because every bench there also holds schematic
-blocks. SNDR comes from the model, whose parameters come from block
-simulations at the same corner, and is the worst of eight fixed noise seeds.
-In that run every row of the channel was met, the project goal of at least
-71.0 dB SNDR at every corner held, and four of the five planted faults of
-the channel were caught. The fifth, Cs1 at a tenth of its area, failed the
-sndr row at tt and ss_cold but stopped the bench at ff_hot on a numerical
-event, so it is not counted as caught and stands as a listed miss in
-signoff/pending (design notes, section 16.6). signoff stopped there, so the
-core's configuration did not run in it. The clean-clone run of commit
-910e526, which lists that fault and raises the time-outs of the
-whole-channel benches, ended SIGNOFF OPEN for the channel, with the same
-rows met and only the listed miss open, and SIGNOFF PASS for the core, in
-46 min 32 s.
+documents and the pending list. The TIA core tia_amp is simulated
+extracted from its layout in every transistor bench of both
+configurations, with the schematic feedback network, modulator and bias
+block around it. signoff labels the channel's rows "met on the schematic",
+because every bench there also holds schematic blocks. SNDR comes from the
+model, whose parameters come from block simulations at the same corner,
+including the charge that integrator 1 gathers in each chopper state, and
+is the worst of eight fixed noise seeds. In that run every row of the
+channel was met, the project goal of at least 71.0 dB SNDR at every corner
+held, and five of the six planted faults of the channel were caught. The
+sixth, Cs1 at a tenth of its area, failed the sndr row at tt and ss_cold,
+but at ff_hot the bench refused a window whose held samples drifted, so it
+is not counted as caught. It had left the pending list after the run of
+commit fa75a80 counted it as caught, so that run ended SIGNOFF FAIL, after
+125 min 16 s, and signoff stopped before the core's configuration. The
+fault now stands again as a listed miss in signoff/pending (design notes,
+section 16.6). On the same clone, `signoff run signoff/tia_amp.toml` then
+ended SIGNOFF PASS in 109 s. On a clean clone of commit d45d4a4 with the
+pending list of this tree, `signoff run signoff/isasigma.toml --only
+faults` gave no verdict on the faults, because its own clean run of the
+specification, which it makes first, had not finished within signoff's
+60-minute time-out; so no whole CI run has yet ended on this tree.
 
 | Row | Bench | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| sndr, -6 dBFS, 2 kHz band, worst of eight seeds (model) | sndr | at least 70 dB | 72.13 dB | 72.98 dB | 71.05 dB |
+| sndr, -6 dBFS, 2 kHz band, worst of eight seeds (model) | sndr | at least 70 dB | 72.38 dB | 73.30 dB | 71.60 dB |
 | sndr_stretch (gates nothing) | sndr | at least 74 dB | missed | missed | missed |
-| goal on spec.sndr (project) | sndr | at least 71 dB | 71.05 dB, the worst corner | | |
+| goal on spec.sndr (project) | sndr | at least 71 dB | 71.60 dB, the worst corner | | |
 | noise, 10 Hz to 2 kHz at 85 C, worst of codes 0, 31, 63 | noise | at most 14 pA | 10.71 pA | 10.04 pA | 11.65 pA |
 | pedestal_range | dacspan | at least 75 nA | 118.3 nA | 94.3 nA | 145.7 nA |
 | pedestal_range_mismatch, worst of 30 samples | dacspan | at least 75 nA | 116.0 nA | 92.3 nA | 142.8 nA |
@@ -86,8 +90,8 @@ rows met and only the listed miss open, and SIGNOFF PASS for the core, in
 | tia_pm, worst of codes and Cs1 load | tia_loop | at least 55 deg | 78.5 deg | 81.3 deg | 74.9 deg |
 | tia_cm_pm | tia_loop | at least 45 deg | 68.0 deg | 74.2 deg | 63.9 deg |
 | power | chain | at most 1.1 mW at tt | 0.937 mW | | |
-| function_tt, density error at code 32 | chain | at most 0.02 at tt | 0.0078 | | |
-| function, density error at code 32 | chain | at most 0.05 | 0.0078 | 0.0095 | 0.0121 |
+| function_tt, density error at code 32 | chain | at most 0.02 at tt | 0.0039 | | |
+| function, density error at code 32 | chain | at most 0.05 | 0.0039 | 0.0135 | 0.0160 |
 | agreement, model against transistors | agree | at most 0.02 at tt | 0.0039 | | |
 | integrator_pm, worse OTA | integ_loop | at least 45 deg | 98.8 deg | 103.7 deg | 93.7 deg |
 | integrator_cm_pm, worse OTA | integ_loop | at least 45 deg | 87.1 deg | 77.4 deg | 86.9 deg |
@@ -106,9 +110,13 @@ chopper of the first integrator and the error of the held TIA sample from
 transistor runs at the corner. A codestep_recovery of 0 means that the
 running count of ones tracked the density predicted by the settled TIA
 output from the first decision after RST fell. Outside CI, the worst of
-eight seeds at the six corner crossings is 71.00 to 73.51 dB except at
-ss_cold_low_rc, where it is 70.36 dB, short of the project's 71.0 dB
-(design notes, section 16.5, and signoff/pending). The calibration logic
+eight seeds at the six corner crossings is 71.49 to 73.62 dB except at
+ss_cold_low_rc and ff_cold, where it is 70.84 and 70.74 dB, short of the
+project's 71.0 dB (design notes, section 17.3, and signoff/pending). The
+whole channel on transistors under a -6 dBFS sine (`make sine-records`,
+out of CI) gave 67.32 dB at tt and 60.78 dB at ff_hot with integrator 2
+on ph1; its records on the circuit as drawn were not finished (design
+notes, section 17.2, and signoff/pending). The calibration logic
 (rtl/isasigma_cal.sv) runs in Icarus against the model in every bench that
 picks a code, trim included, and the trim bench reads the residual on the
 transistors at the code that the logic chose. The datasheet gives every
@@ -144,12 +152,12 @@ matplotlib).
 
 `make sim CORNER=ss_cold` runs another corner. CI runs `.ci/run`, which
 installs what it uses and runs `make check`. On an 8-core machine the run of
-section 3 took 52 min, longer than the 30 minutes that CI aims at. In it the
-whole-channel benches took 30.3 to 31.6 minutes a corner (chain), 12.8 to
-14.0 minutes (codestep) and 33.3 minutes (agree, which runs the chain at tt
+section 3 took 125 min 16 s, longer than the 30 minutes that CI aims at. In it the
+whole-channel benches took 46.5 to 49.6 minutes a corner (chain), 23.2 to
+23.7 minutes (codestep) and 62.0 minutes (agree, which runs the chain at tt
 once more), each on one core (signoff/pending). The records of `make
-model-records` and `make model-crossings` are given in the design notes,
-sections 15 and 16.
+model-records`, `make model-crossings` and `make sine-records` are given in
+the design notes, sections 15 to 17.
 
 ## 5. Layout of the repository
 

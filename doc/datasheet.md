@@ -110,17 +110,17 @@ corner at which the row is not judged.
 
 | Parameter | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
-| SNDR at -6 dBFS, 2 kHz band, worst of eight noise seeds (dB) | sndr | ≥ 70 | 72.13 | 72.98 | 71.05 | model |
-| SNDR at -6 dBFS, stretch goal that gates nothing (dB) | sndr_stretch | ≥ 74 | 72.13 | 72.98 | 71.05 | model |
-| SNDR margin, project goal on the worst corner (dB) | goal on spec.sndr | ≥ 71 | | | 71.05 | model |
+| SNDR at -6 dBFS, 2 kHz band, worst of eight noise seeds (dB) | sndr | ≥ 70 | 72.38 | 73.30 | 71.60 | model |
+| SNDR at -6 dBFS, stretch goal that gates nothing (dB) | sndr_stretch | ≥ 74 | 72.38 | 73.30 | 71.60 | model |
+| SNDR margin, project goal on the worst corner (dB) | goal on spec.sndr | ≥ 71 | | | 71.60 | model |
 | Input noise, 10 Hz to 2 kHz at 85 C, worst of codes 0, 31 and 63 (pA rms) | noise | ≤ 14 | 10.71 | 10.04 | 11.65 | extracted core |
 | Pedestal cancelled by the full code span, untrimmed (nA) | pedestal_range | ≥ 75 | 118.3 | 94.3 | 145.7 | extracted core |
 | Pedestal range, worst of 30 mismatch samples (nA) | pedestal_range_mismatch | ≥ 75 | 116.0 | 92.3 | 142.8 | extracted core |
 | Residual offset at the searched code, worst of five pedestals (nA) | residual | ≤ 6 | 1.80 | 1.47 | 1.70 | extracted core |
 | TIA loop phase margin, worst of codes 0, 31 and 63 with and without Cs1 (deg) | tia_pm | ≥ 55 | 78.5 | 81.3 | 74.9 | extracted core |
-| Power, whole channel running (mW) | power | ≤ 1.1 at tt | 0.937 | (0.829) | (1.082) | extracted core |
-| Density error against the design transfer, typical | function_tt | ≤ 0.02 | 0.0078 | | | extracted core |
-| Density error against the design transfer | function | ≤ 0.05 | 0.0078 | 0.0095 | 0.0121 | extracted core |
+| Power, whole channel running (mW) | power | ≤ 1.1 at tt | 0.937 | (0.829) | (1.083) | extracted core |
+| Density error against the design transfer, typical | function_tt | ≤ 0.02 | 0.0039 | | | extracted core |
+| Density error against the design transfer | function | ≤ 0.05 | 0.0039 | 0.0135 | 0.0160 | extracted core |
 | Model against transistors, density over 256 clocks at three DC inputs | agreement | ≤ 0.02 | 0.0039 | | | model and extracted core |
 | TIA common-mode loop phase margin (deg) | tia_cm_pm | ≥ 45 | 68.0 | 74.2 | 63.9 | extracted core |
 | Integrator OTA phase margin in the transfer phase, worse of two (deg) | integrator_pm | ≥ 45 | 98.8 | 103.7 | 93.7 | schematic |
@@ -351,13 +351,13 @@ design notes, section 17).
 
 | Corner | TIA (pA) | Aliased TIA (pA) | kT/C of Cs1 and Cd1 (pA) | OTA1 (pA) | Held sample (pA) | Quantisation (pA) | Total (pA) | SNDR (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 10.99 | 2.81 | 6.08 | 6.68 | 0.98 | 6.78 | 17.53 | 72.13 |
-| ss_cold | 10.60 | 2.47 | 5.31 | 6.30 | 0.99 | 5.39 | 15.92 | 72.98 |
-| ff_hot | 11.56 | 3.45 | 7.21 | 7.63 | 0.93 | 8.47 | 19.83 | 71.05 |
+| tt | 10.99 | 2.81 | 6.08 | 6.68 | 1.04 | 7.01 | 17.02 | 72.38 |
+| ss_cold | 10.60 | 2.47 | 5.30 | 6.29 | 0.96 | 5.34 | 15.36 | 73.30 |
+| ff_hot | 11.56 | 3.45 | 7.21 | 7.63 | 0.90 | 8.90 | 18.63 | 71.60 |
 
 The TIA column is referred to the input through the sampled gain and the
 corner's 2 Rf at the null code. In the same runs .noise alone gave 10.63,
-9.98 and 11.55 pA, and the noise row of section 4 gives the worst of codes
+9.97 and 11.55 pA, and the noise row of section 4 gives the worst of codes
 0, 31 and 63. The input noise density of the TIA at 85 C and code 31 is
 0.229 pA/rtHz at 1 kHz at tt and 0.248 pA/rtHz at ff_hot. At ff_hot the
 density rises to 0.60 pA/rtHz at 10 Hz.

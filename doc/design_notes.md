@@ -1665,7 +1665,7 @@ noise is fixed by Rf. The miss stands in signoff/pending.
 | The sndr bench could not build the OTA fixtures | The OTA decks did not include spice/dsm.spice, where the chopped pair is defined | Include it |
 | A planted Cs1 fault would have crashed the bench instead of failing its row | A consistency check of the TIA fixture's Cs1 against the modulator's | The noise deck of the sndr bench takes Cs1 from the modulator's netlist, and a unit test holds the noise bench to it |
 | Held noise of 6.1 pA at ss_cold | The held samples were fitted against one earlier decision, so the second decision's move was counted as noise | Fit against two earlier decisions |
-| The planted Cs1 fault was not counted as caught in the clean-clone CI run of commit 18200d8 | With the fault at ff_hot, the comparator's latch flipped numerically 981 ns after its decision even with the 10 ns step limit, the TIA output was kicked by 4 mV inside the low sampled-gain window, and the bench refused the window instead of giving a figure | Not mended in the bench. At tt and ss_cold the same fault gave 58.71 and 60.59 dB. In the clean-clone CI run of commit fa75a80, with integrator 2 on its late phase (section 17), the faults check counted the fault as caught, and its row left signoff/pending |
+| The planted Cs1 fault was not counted as caught in the clean-clone CI run of commit 18200d8 | With the fault at ff_hot, the comparator's latch flipped numerically 981 ns after its decision even with the 10 ns step limit, the TIA output was kicked by 4 mV inside the low sampled-gain window, and the bench refused the window instead of giving a figure | Not mended in the bench. At tt and ss_cold the same fault gave 58.71 and 60.59 dB. In the clean-clone CI run of commit fa75a80, with integrator 2 on a late phase from an RC (section 17), the faults check counted the fault as caught. In that of commit d45d4a4, with the late phase from inverters, the same fault gave 58.59 and 60.09 dB at tt and ss_cold, and at ff_hot the bench refused a window whose held samples drifted by 1.08 mV; the fault stands again as a listed miss in signoff/pending, and that run's waveforms were not examined |
 
 ### 16.7 Run times
 
@@ -1773,6 +1773,12 @@ and 3 h 18 min at ff_hot on one core each, read by benches/sine_post.py).
 | late decisions | 0 | 0 |
 | flip-flop misses | 0 | 4 |
 
+The same records of the circuit as drawn now, with integrator 2 on ph1l,
+were started with `make sine-records` beside the clean-clone CI run of
+commit d45d4a4 and had not finished 4 h later, when this was
+written. So no sine record of the late phase is given here, and the row
+stands in signoff/pending.
+
 ### 17.3 Crossings
 
 `make model-crossings CROSSINGS_JOBS=3` (39 min 32 s, beside two sine
@@ -1804,4 +1810,4 @@ signoff/pending.
 | A first mend, the chopper swap itself delayed by an RC and a Schmitt trigger, could not be simulated reliably | The Schmitt trigger regenerated within one time step, and ngspice stepped over about half of the swaps in 1 ns steps, so the break-before-make gap read 22 ps instead of 330 ps and the model took OTA1's noise unchopped at tt. A 3 ns step limit or trtol = 1 still missed 2 and 4 swaps in 29, at 1.5 and 1.9 times the run time. A wiring of it that clocked the toggle on the delayed clock, whose complement lagged, missed swaps outright | Dropped. The swap stays on the clock edge, where the source's breakpoint makes the simulator resolve it, and integrator 2 moves instead |
 | The sine record read 53.8 dB at tt and 25.7 dB at ff_hot in its first form | Bin 1 held the leakage of a record that does not repeat exactly, because removing the mean zeroes bin 0 under the Hann window. At ff_hot the kit flip-flop kept a one at 4 edges where BS had been low for 975 ns | The noise is averaged from bin 2 up, and the record reads BS at the rising edges and counts the flip-flop's misses apart. The misses were not examined further |
 | The sndr bench timed out after 20 minutes | The feedback run added 6 to 12 minutes beside other runs | Time-out of 40 minutes, 75 for agree |
-| The chain bench gave no figure within its 50 minutes at any corner in the clean-clone CI run of commit fa75a80, where ph1l came from ph1 through 200 kOhm and 1 pF | The late phase made the whole channel slower to simulate. Side by side, a 72-clock run of the whole channel at tt took 185 to 197 s before the late phase and 222 to 232 s with it | ph1l from four inverters of 2 um long devices, a delay set by devices with no slow edge at the NAND, 5 to 9 ns after ph1; the KLU solver in the chain and codestep benches (162 s against 177 s before the late phase, side by side); time-outs of 100 minutes for chain and agree and 45 for codestep. The chain run at tt then took 43 min beside six other runs |
+| The chain bench gave no figure within its 50 minutes at any corner in the clean-clone CI run of commit fa75a80, where ph1l came from ph1 through 200 kOhm and 1 pF | The late phase made the whole channel slower to simulate. Side by side, a 72-clock run of the whole channel at tt took 185 to 197 s before the late phase and 222 to 232 s with it | ph1l from four inverters of 2 um long devices, a delay set by devices with no slow edge at the NAND, 5 to 9 ns after ph1; the KLU solver in the chain and codestep benches (162 s against 177 s before the late phase, side by side); time-outs of 100 minutes for chain and agree and 45 for codestep. The chain run at tt then took 43 min beside six other runs, and 46.5 to 49.6 min a corner in the clean-clone CI run of commit d45d4a4 |
