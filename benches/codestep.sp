@@ -129,8 +129,7 @@ cbs   bs 0 2p
 * Damped trapezoidal integration, as in the chain bench
 .options xmu=0.2
 
-* KLU, the sparse solver that took 16 % off a 72-clock run of the whole
-* channel at tt.
+* KLU sparse solver, as in the chain bench
 .options klu
 
 .control
